@@ -1,0 +1,21 @@
+giebel-sar standby: power-down current with CLK running
+.include $ROOT/benches/fixture.spice
+
+* INPUT CASE
+* an input at 0 V with its bit lines left at VREF is the worst leakage path
+.param standby_inp = 0
+.param standby_inn = 0.9
+
+vpd pd_source 0 {vdd}
+vinp vinp 0 {standby_inp}
+vinn vinn 0 {standby_inn}
+
+.tran 5n 6u
+
+.control
+save vvdd#branch vvref#branch vibias#branch
+run
+set wr_singlescale=0
+wrdata standby.txt i(vvdd) i(vvref) i(vibias)
+.endc
+.end

@@ -1,0 +1,36 @@
+.subckt sar_bias ibias vbp vcm en enb fast fastb vref vdd vss
+
+* IBIAS INPUT
+* series switch blocks the pin current in power-down
+xsin ibias en nref vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* long diode for mirror matching, moderate inversion at 1 uA
+xnref nref nref vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pulls the mirror gate low while the input switch is open
+xnclamp nref enb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* PMOS REFERENCE FOR THE PREAMP TAIL
+xnmir nmir nref vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsmir vbp en nmir vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the preamp tail unit, diode connected, 1 uA
+xpref vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* holds the tail off in power-down
+xpclamp vbp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* VCM DIVIDER
+* 2 x 200 kOhm, 2.25 uA from VREF; both ends switched so no branch leaks in power-down
+xpdiv vtop enb vref vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrtop vtop vcm vss rhigh w=0.5u l=60u
+xrbot vcm vbot vss rhigh w=0.5u l=60u
+xndiv vbot en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* FAST START SECTION
+* 2 x 20 kOhm rppd gives 130 ns with the top plates; switches kept under 2% of the leg
+xpfast ftop fastb vref vref sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrftop ftop vcm vss rppd w=0.5u l=38u
+xrfbot vcm fbot vss rppd w=0.5u l=38u
+xnfast fbot fast vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* VCM DECAP
+xcvcm1 vcm vss cap_cmim w=23u l=23u
+xcvcm2 vcm vss cap_cmim w=23u l=23u
+.ends sar_bias

@@ -1,0 +1,261 @@
+"""Figures of the transistor benches, read from ngspice wrdata tables."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+BITS = 10
+FULL_SCALE = 2 ** BITS
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def lsb(vref):
+    return 2.0 * vref / FULL_SCALE
+
+
+def ideal_code(vdiff, vref):
+    code = math.floor(vdiff / lsb(vref)) + FULL_SCALE // 2
+    return min(max(code, 0), FULL_SCALE - 1)
+
+
+def read_table(path, names):
+    """Columns of a wrdata file, by the names the deck wrote them in.
+
+    wrdata writes a time column before each vector; every time column must
+    agree, and every row must hold exactly one pair a vector.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such table")
+    columns = {name: [] for name in ["time", *names]}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * len(names):
+            raise MeasurementError(f"{path}:{number}: expected {2 * len(names)} fields, got {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from None
+        times = values[0::2]
+        if max(times) - min(times) > 1e-15:
+            raise MeasurementError(f"{path}:{number}: time columns disagree")
+        columns["time"].append(times[0])
+        for name, value in zip(names, values[1::2]):
+            columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise MeasurementError(f"{path}: table holds no waveform")
+    return columns
+
+
+def crossings(time, values, level, rising):
+    """Times at which a waveform crosses level, interpolated."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, values, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasurementError(f"no sample at {moment:.4g} s")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = 0.0 if span == 0 else (moment - time[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def conversions(table, vdd, period):
+    """(sampling time, code) for every VALID pulse.
+
+    The code is read half a period after VALID rises. The sampling time is
+    the last fall of the top-plate switch control before that pulse.
+    """
+    time = table["time"]
+    half = vdd / 2
+    samples = crossings(time, table["tps"], half, rising=False)
+    results = []
+    for rise in crossings(time, table["valid"], half, rising=True):
+        earlier = [moment for moment in samples if moment < rise]
+        if not earlier:
+            raise MeasurementError(f"VALID at {rise:.4g} s has no sampling edge before it")
+        moment = rise + period / 2
+        code = 0
+        for bit in range(BITS):
+            level = value_at(time, table[f"dout{bit}"], moment)
+            if 0.2 * vdd < level < 0.8 * vdd:
+                raise MeasurementError(f"DOUT{bit} at {level:.3f} V when read at {moment:.4g} s")
+            code |= (level > half) << bit
+        results.append((earlier[-1], code))
+    return results
+
+
+def code_errors(results, table, vref):
+    """(ideal, code) for each conversion, ideal from the input at sampling."""
+    pairs = []
+    for moment, code in results:
+        vdiff = value_at(table["time"], table["vinp"], moment) - value_at(table["time"], table["vinn"], moment)
+        pairs.append((ideal_code(vdiff, vref), code))
+    return pairs
+
+
+def worst_error(pairs):
+    if not pairs:
+        raise MeasurementError("no conversion to judge")
+    return max(abs(code - ideal) for ideal, code in pairs)
+
+
+CODES_COLUMNS = ["valid", "tps", "vinp", "vinn", *[f"dout{bit}" for bit in range(BITS)]]
+FIXED_CODES = (8, 137, 301, 511, 512, 722, 886, 1015)
+
+
+def codes_figures(path, vdd, vref, period, expected=FIXED_CODES):
+    table = read_table(path, CODES_COLUMNS)
+    pairs = code_errors(conversions(table, vdd, period), table, vref)
+    judged = pairs[-len(expected):]
+    if tuple(ideal for ideal, _ in judged) != tuple(expected):
+        found = ", ".join(str(ideal) for ideal, _ in pairs)
+        raise MeasurementError(f"inputs at sampling give codes {found}, not the fixed {list(expected)}")
+    lines = [f"code_{ideal} = {code}" for ideal, code in judged]
+    lines.append(f"error_lsb = {worst_error(judged)}")
+    return lines
+
+
+def average(time, values, start, stop):
+    """Time average of a waveform over [start, stop], by the trapezoid rule."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    points = [(start, value_at(time, values, start))]
+    points += [(moment, value) for moment, value in zip(time, values) if start < moment < stop]
+    points.append((stop, value_at(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+SUPPLY_COLUMNS = ["ivdd", "ivref", "iibias"]
+
+
+def standby_figures(tables, start, stop):
+    """Power-down current into VDD and VREF, the worst of the input cases.
+
+    ngspice gives a source's current flowing into its positive node, so the
+    current drawn by the macro is the negative of the source current.
+    """
+    if not tables:
+        raise MeasurementError("no standby case to judge")
+    lines, supplies, ibiases = [], [], []
+    for name, path in tables.items():
+        table = read_table(path, SUPPLY_COLUMNS)
+        time = table["time"]
+        supply = -(average(time, table["ivdd"], start, stop) + average(time, table["ivref"], start, stop))
+        ibias = -average(time, table["iibias"], start, stop)
+        lines.append(f"analog_{name}_na = {supply * 1e9:.4g}")
+        lines.append(f"ibias_{name}_na = {ibias * 1e9:.4g}")
+        supplies.append(supply)
+        ibiases.append(ibias)
+    lines.append(f"analog_na = {max(supplies) * 1e9:.4g}")
+    lines.append(f"ibias_na = {max(ibiases) * 1e9:.4g}")
+    return lines
+
+
+def power_figures(path, vdd, vref, start, stop):
+    table = read_table(path, SUPPLY_COLUMNS)
+    time = table["time"]
+    supply = -average(time, table["ivdd"], start, stop) * vdd
+    reference = -average(time, table["ivref"], start, stop) * vref
+    return [
+        f"analog_vdd_uw = {supply * 1e6:.4g}",
+        f"analog_vref_uw = {reference * 1e6:.4g}",
+        f"analog_uw = {(supply + reference) * 1e6:.4g}",
+    ]
+
+
+WAKE_LOW = ["ready", "valid", *[f"dout{bit}" for bit in range(BITS)], "trk", "tps", "en", "clkc", "fast"]
+WAKE_HIGH = ["trkb", "tpsb", "enb"]
+WAKE_COLUMNS = ["pd", "valid", "ready", "tps", *[f"dout{bit}" for bit in range(BITS)],
+                "trk", "trkb", "tpsb", "en", "enb", "clkc", "fast"]
+
+
+def reset_violations(table, vdd, start, stop):
+    """Outputs and switch controls that leave their reset level in [start, stop]."""
+    time = table["time"]
+    inside = [index for index, moment in enumerate(time) if start <= moment <= stop]
+    if len(inside) < 2:
+        raise MeasurementError(f"no samples in power-down window {start:.4g} to {stop:.4g} s")
+    found = []
+    for name in WAKE_LOW:
+        worst = max(table[name][index] for index in inside)
+        if worst > 0.1 * vdd:
+            found.append(f"{name} reached {worst:.3f} V")
+    for name in WAKE_HIGH:
+        worst = min(table[name][index] for index in inside)
+        if worst < 0.9 * vdd:
+            found.append(f"{name} fell to {worst:.3f} V")
+    return found
+
+
+def wake_case(path, vdd, period, settle=50e-9):
+    """Release-to-track delay, first code, settled (last) code and reset faults."""
+    table = read_table(path, WAKE_COLUMNS)
+    time = table["time"]
+    releases = crossings(time, table["pd"], vdd / 2, rising=False)
+    if len(releases) != 1:
+        raise MeasurementError(f"{len(releases)} power-down releases found, one expected")
+    release = releases[0]
+    tracks = [moment for moment in crossings(time, table["trk"], vdd / 2, rising=True) if moment > release]
+    if not tracks:
+        raise MeasurementError("no track after release")
+    codes = [code for _, code in conversions(table, vdd, period)]
+    if len(codes) < 2:
+        raise MeasurementError(f"{len(codes)} conversions after release, at least two expected")
+    violations = reset_violations(table, vdd, settle, release)
+    return tracks[0] - release, codes[0], codes[-1], violations
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="giebel.measure")
+    parser.add_argument("bench", choices=["codes", "power"])
+    parser.add_argument("--table", default=None)
+    parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--vref", type=float, default=None)
+    parser.add_argument("--period", type=float, default=1 / 2.8e6)
+    parser.add_argument("--window", nargs=3, action="append", metavar=("NAME", "START", "STOP"), default=[])
+    args = parser.parse_args(argv)
+
+    directory = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    vref = args.vref if args.vref is not None else float(os.environ.get("SIGNOFF_VREF", "0.9"))
+    table = Path(args.table) if args.table else directory / f"{args.bench}.txt"
+    windows = {name: (float(start), float(stop)) for name, start, stop in args.window}
+    try:
+        if args.bench == "codes":
+            lines = codes_figures(table, vdd, vref, args.period)
+        elif len(windows) != 1:
+            raise MeasurementError("one averaging window is needed")
+        else:
+            (start, stop), = windows.values()
+            lines = power_figures(table, vdd, vref, start, stop)
+    except (MeasurementError, KeyError, ValueError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+import pytest
+
+from giebel import measure
+
+VDD = 1.2
+PERIOD = 1 / 2.8e6
+
+
+def wake_table(path, release=2e-6, delay=1e-6, codes=(9, 8), faults=()):
+    """PD released at release; frames from release + delay, VALID at 13.5T of each."""
+    step = PERIOD / 10
+    track = release + delay
+    rows = []
+    count = int((track + len(codes) * 14 * PERIOD + PERIOD) / step)
+    for index in range(count):
+        time = index * step
+        powered = time >= release
+        frame = int((time - track) // (14 * PERIOD)) if time >= track else -1
+        phase = time - track - frame * 14 * PERIOD
+        levels = dict.fromkeys(measure.WAKE_COLUMNS, 0.0)
+        for name in measure.WAKE_HIGH:
+            levels[name] = VDD
+        levels["pd"] = 0.0 if powered else VDD
+        if frame >= 0:
+            levels["trk"] = VDD if phase < 3 * PERIOD else 0.0
+            levels["trkb"] = VDD - levels["trk"]
+            levels["tps"] = VDD if phase < 2.5 * PERIOD else 0.0
+            levels["ready"] = VDD
+            levels["valid"] = VDD if 13.5 * PERIOD <= phase < 14 * PERIOD else 0.0
+            shown = codes[frame] if phase >= 13.5 * PERIOD else codes[frame - 1] if frame > 0 else 0
+            for bit in range(10):
+                levels[f"dout{bit}"] = VDD if shown >> bit & 1 else 0.0
+        if not powered:
+            for name in faults:
+                levels[name] = VDD - levels[name]
+        rows.append(" ".join(f"{time:.9e} {levels[name]:.6e}" for name in measure.WAKE_COLUMNS))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_wake_known_answer(tmp_path):
+    delay, first, settled, violations = measure.wake_case(wake_table(tmp_path / "w.txt", codes=(12, 9, 8)), VDD, PERIOD)
+    assert delay == pytest.approx(1e-6, abs=PERIOD / 10)
+    assert (first, settled) == (12, 8)
+    assert violations == []
+
+
+def test_wake_delay_follows_release(tmp_path):
+    table = wake_table(tmp_path / "w.txt", delay=0.8e-6)
+    assert measure.wake_case(table, VDD, PERIOD)[0] == pytest.approx(0.8e-6, abs=PERIOD / 10)
+
+
+@pytest.mark.parametrize("name", ["ready", "valid", "dout9", "trk", "clkc", "fast", "trkb", "enb"])
+def test_wake_flags_a_control_off_its_reset_level(tmp_path, name):
+    violations = measure.wake_case(wake_table(tmp_path / "w.txt", faults=(name,)), VDD, PERIOD)[3]
+    assert len(violations) == 1 and violations[0].startswith(name)
+
+
+def test_wake_needs_one_release(tmp_path):
+    table = wake_table(tmp_path / "w.txt")
+    rows = []
+    for line in table.read_text().splitlines():
+        fields = line.split()
+        if 3e-6 <= float(fields[0]) < 3.2e-6:
+            fields[1] = f"{VDD:.6e}"
+        rows.append(" ".join(fields))
+    table.write_text("\n".join(rows) + "\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.wake_case(table, VDD, PERIOD)
+
+
+def test_wake_needs_two_conversions(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.wake_case(wake_table(tmp_path / "w.txt", codes=(9,)), VDD, PERIOD)
+
+
+def test_wake_missing_table(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.wake_case(tmp_path / "none.txt", VDD, PERIOD)
