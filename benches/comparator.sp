@@ -62,8 +62,8 @@ cload comp 0 15f
 dc vdiff -1m 1m 1m
 let gain = (v(prep)[2]-v(pren)[2]-v(prep)[0]+v(pren)[0])/2m
 let tail_vds_mv = (v(vdd)[1]-v(xpre.tail)[1])*1e3
-echo "comparator.gain = $&gain"
-echo "comparator.tail_vds_mv = $&tail_vds_mv"
+echo "gain = $&gain"
+echo "tail_vds_mv = $&tail_vds_mv"
 
 * TRANSIENT
 * the transient opens a new plot, so the timing constants are set after it
@@ -82,7 +82,7 @@ let from = tstart+1.5*per
 meas tran tflip when v(comp)=$&half rise=1 from=$&from
 let edge = floor((tflip-tstart)/per)
 let offset_mv = -2+(edge-2)*0.1-0.05
-echo "comparator.offset_mv = $&offset_mv"
+echo "offset_mv = $&offset_mv"
 
 * DECISIONS
 * sampled just before each falling edge, as the logic samples comp
@@ -99,7 +99,7 @@ while n lt 8
   end
   let n = n+1
 end
-echo "comparator.decision_errors = $&errors"
+echo "decision_errors = $&errors"
 
 * RESOLVE TIME
 * 0.1 mV right after a full-scale input of the other sign, both directions
@@ -115,18 +115,18 @@ let resolve_ns = resolve_rise
 if resolve_fall gt resolve_rise
   let resolve_ns = resolve_fall
 end
-echo "comparator.resolve_ns = $&resolve_ns"
+echo "resolve_ns = $&resolve_ns"
 
 * SUPPLY
 let from = tstart+2*per
 let to = tstart+42*per
 meas tran isupply avg i(vsupply) from=$&from to=$&to
 let supply_ua = -isupply*1e6
-echo "comparator.supply_ua = $&supply_ua"
+echo "supply_ua = $&supply_ua"
 let from = tpd+2e-6
 meas tran ipd avg i(vsupply) from=$&from to=$&tstop
 let pd_current_na = -ipd*1e9
-echo "comparator.pd_current_na = $&pd_current_na"
+echo "pd_current_na = $&pd_current_na"
 .endc
 
 .end

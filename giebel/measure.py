@@ -153,8 +153,10 @@ SUPPLY_COLUMNS = ["ivdd", "ivref", "iibias"]
 def standby_figures(tables, start, stop):
     """Power-down current into VDD and VREF, the worst of the input cases.
 
-    ngspice gives a source's current flowing into its positive node, so the
-    current drawn by the macro is the negative of the source current.
+    ngspice gives a source's current flowing from its positive node through
+    the source, so the current drawn from VDD and VREF is the negative of
+    their sources' currents. The IBIAS source sits in series with the pin,
+    its positive node on the host side, so its current flows into the pin.
     """
     if not tables:
         raise MeasurementError("no standby case to judge")
@@ -163,7 +165,7 @@ def standby_figures(tables, start, stop):
         table = read_table(path, SUPPLY_COLUMNS)
         time = table["time"]
         supply = -(average(time, table["ivdd"], start, stop) + average(time, table["ivref"], start, stop))
-        ibias = -average(time, table["iibias"], start, stop)
+        ibias = average(time, table["iibias"], start, stop)
         lines.append(f"analog_{name}_na = {supply * 1e9:.4g}")
         lines.append(f"ibias_{name}_na = {ibias * 1e9:.4g}")
         supplies.append(supply)

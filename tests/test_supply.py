@@ -29,8 +29,8 @@ def test_average_outside_waveform():
 
 def test_standby_known_answer_worst_case_in_either_order(tmp_path):
     # the macro draws 200 nA from VDD and 50 nA from VREF in one case, 120 nA and 10 nA in the other
-    high = supply_table(tmp_path / "high.txt", -200e-9, -50e-9, -1e-9)
-    low = supply_table(tmp_path / "low.txt", -120e-9, -10e-9, -4e-9)
+    high = supply_table(tmp_path / "high.txt", -200e-9, -50e-9, 1e-9)
+    low = supply_table(tmp_path / "low.txt", -120e-9, -10e-9, 4e-9)
     for tables in ({"a": high, "b": low}, {"b": low, "a": high}):
         lines = measure.standby_figures(tables, 2e-6, 6e-6)
         assert "analog_na = 250" in lines
