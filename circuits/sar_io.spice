@@ -1,17 +1,19 @@
-* PMOS off in power-down take lp=0.35u: at ff, 125 C they leak 2.1 nA per um against 15 nA at 0.13u, for 0.45 of the drive
+* GATES
+* A PMOS that is off in power-down is given lp=0.35u. At ff and 125 C it leaks 2.1 nA per um instead of 15 nA at 0.13u,
+* and keeps 45% of its drive at ss.
 .subckt sar_io_inv in out vdd vss wp=0.3u lp=0.13u wn=0.3u
 xp out in vdd vdd sg13_lv_pmos w={wp} l={lp} as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
-xn out in vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
+xn out in vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6} $ 0.3u leaks as much as 0.15u
 .ends sar_io_inv
 
-* outputs held high in power-down: the stacked NMOS pair leaks a quarter of one device
+* output held high in power-down
 .subckt sar_io_inv_stack in out vdd vss wp=0.3u wn=0.3u
 xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
-xna out in mid vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.2e-6} ad={wn*0.34e-6} ps={2*wn+0.4e-6} pd={2*wn+0.68e-6}
+xna out in mid vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.2e-6} ad={wn*0.34e-6} ps={2*wn+0.4e-6} pd={2*wn+0.68e-6} $ off pair leaks a quarter of one device at half the drive
 xnb mid in vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.2e-6} ps={2*wn+0.68e-6} pd={2*wn+0.4e-6}
 .ends sar_io_inv_stack
 
-* both inputs are low in power-down, so the NMOS pair is off as a stack
+* both inputs low in power-down
 .subckt sar_io_nand a b out vdd vss wp=0.3u wn=0.3u
 xpa out a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
 xpb out b vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
@@ -19,15 +21,25 @@ xna out a mid vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.2e-6} ad={wn*0.34e-6} ps=
 xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.2e-6} ps={2*wn+0.68e-6} pd={2*wn+0.4e-6}
 .ends sar_io_nand
 
-* input b is high in power-down and input a low, so only the b PMOS is off; it takes the long L
+* The PD side of the pull-down is stacked twice. The running clock keeps the upper device on half the time,
+* so a plain NAND would leave one device off alone.
+.subckt sar_io_clock_gate clk pdb out vdd vss
+xpc out clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xppd out pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnc out clk mid1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.1p ad=0.17p ps=1.4u pd=1.68u $ three in series for a light clkn load
+xnpd1 mid1 pdb mid2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.1p ad=0.1p ps=1.4u pd=1.4u
+xnpd2 mid2 pdb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.1p ps=1.68u pd=1.4u
+.ends sar_io_clock_gate
+
+* b high and a low in power-down
 .subckt sar_io_nor a b out vdd vss wp=0.5u wn=0.3u
-xpb mid b vdd vdd sg13_lv_pmos w={wp} l=0.35u as={wp*0.34e-6} ad={wp*0.2e-6} ps={2*wp+0.68e-6} pd={2*wp+0.4e-6}
+xpb mid b vdd vdd sg13_lv_pmos w={wp} l=0.35u as={wp*0.34e-6} ad={wp*0.2e-6} ps={2*wp+0.68e-6} pd={2*wp+0.4e-6} $ the only off device
 xpa out a mid vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.2e-6} ad={wp*0.34e-6} ps={2*wp+0.4e-6} pd={2*wp+0.68e-6}
 xna out a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
 xnb out b vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
 .ends sar_io_nor
 
-* isolated output: high only when the logic drives high and the macro is powered up
+* isolated output, high only when the logic drives high and the macro is powered up
 .subckt sar_io_iso in pdb out vdd vss wp=0.5u wn=0.3u wnand=0.3u
 xnand in pdb outb vdd vss sar_io_nand wn={wnand}
 xinv outb out vdd vss sar_io_inv wp={wp} lp=0.35u wn={wn}
@@ -41,14 +53,15 @@ xinv outb out vdd vss sar_io_inv wp={wp} lp=0.35u wn={wn}
 + vdd vss
 
 * PD AND CLK INPUTS
-xpd1 pd_pin pdb vdd vss sar_io_inv wp=0.5u lp=0.35u $ 30 fF of isolation gates in about 1.5 ns at ss
-xpd2 pdb pdi vdd vss sar_io_inv_stack wp=1u wn=1u $ header gate, 90 fF, in about 1 ns at ss
+xpd1 pd_pin pdb vdd vss sar_io_inv wp=0.5u lp=0.35u $ about 30 fF of isolation gates, timing relaxed
+xpd2 pdb pdi vdd vss sar_io_inv_stack wp=1u wn=0.6u $ about 90 fF of header gate, VDDL is up 5 ns after PD at ss
 * clock blocked at the input in power-down
-xclkgate clk_pin pdb clkn vdd vss sar_io_nand wn=0.3u
-xclkg clkn clkg vdd vss sar_io_inv wp=1.5u lp=0.35u wn=0.6u $ 40 fF of logic clock in 0.7 ns at ss
+xclkgate clk_pin pdb clkn vdd vss sar_io_clock_gate
+xclkg clkn clkg vdd vss sar_io_inv wp=1u lp=0.35u wn=0.5u $ 30 fF of logic clock in 0.6 ns at ss
 
 * VDDL HEADER AND CLAMP
-* 0.5 kOhm on at ss for the driver gate stages; L=0.25u halves the off-state leakage of the 0.13u pair at the same Ron
+* 0.5 kOhm on at ss for the driver gate stages. L=0.25u leaks 16 nA at ff, 125 C, where a 0.13u pair of the same Ron
+* leaks 36 nA.
 xhdr1 hmid pdi vdd vdd sg13_lv_pmos w=16u l=0.25u as=5.44p ad=3.2p ps=32.68u pd=32.4u
 xhdr2 vddl pdi hmid vdd sg13_lv_pmos w=16u l=0.25u as=3.2p ad=5.44p ps=32.4u pd=32.68u
 xclamp vddl pdi vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties VDDL within a few ns
@@ -56,42 +69,42 @@ xclamp vddl pdi vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 xcvddl vddl vss cap_cmim w=18u l=18u mm_ok=1
 
 * RESET RELEASE
-* detector trips once VDDL is within about |VTP| of VDD; the weak NMOS stack pushes the trip up and leaks 0.3 nA in power-down
+* The detector trips with VDDL at 0.86 of VDD at ss. The weak NMOS stack sets the trip and leaks 0.4 nA in power-down.
 xdetp det vddl vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdetn1 det vddl detmid1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.102p ps=1.0u pd=1.28u
 xdetn2 detmid1 vddl detmid2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
 xdetn3 detmid2 vddl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.06p ps=1.28u pd=1.0u
-* RC delay so the synchroniser sees a settled VDDL
-xrdel det detrc vss rhigh w=0.5u l=150u
+* release comes 48 ns after PD at ff and 150 ns at ss, against a VDDL rise of 5 ns
+xrdel det detrc vss rhigh w=0.5u l=120u
 xcdel detrc vss cap_cmim w=10u l=10u mm_ok=1
-* recharges the delay at once in power-down, so a short PD pulse still gets the whole delay on release
+* Recharge the delay at once in power-down. Otherwise a short PD pulse leaves detrc low and the next release comes
+* before VDDL is up.
 xdelreset detrc pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* Schmitt trigger on the slow RC node, so supply noise cannot bounce the release and rst falls sharply
-xschp1 schp detrc vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.06p ps=1.28u pd=1.0u $ long L, off in power-down
+* Schmitt trigger on the slow RC node, so that noise cannot bounce rst and its edge stays sharp
+xschp1 schp detrc vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.06p ps=1.28u pd=1.0u $ off in power-down, 0.6 nA
 xschp2 vddok detrc schp vdd sg13_lv_pmos w=0.3u l=0.13u as=0.06p ad=0.102p ps=1.0u pd=1.28u
 xschn2 vddok detrc schn vss sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.102p ps=1.0u pd=1.28u
 xschn1 schn detrc vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.06p ps=1.28u pd=1.0u
 xschfp schp vddok vss vdd sg13_lv_pmos w=0.3u l=0.13u as=0.06p ad=0.102p ps=1.0u pd=1.28u
-* feedback NMOS stacked because it holds the full supply in power-down
-xschfn1 schn vddok schf vss sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
+xschfn1 schn vddok schf vss sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u $ stacked, holds the whole supply in power-down
 xschfn2 schf vddok vdd vss sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.102p ps=1.0u pd=1.28u
-xrst vddok pdb rst vdd vss sar_io_nand wp=0.5u wn=0.5u $ 20 fF of logic reset in under 1 ns
+xrst vddok pdb rst vdd vss sar_io_nand wp=0.5u wn=0.4u $ 20 fF of logic reset in 0.8 ns at ss
 
 * CONTROL ISOLATION
-xitrk trk_l pdb trk vdd vss sar_io_iso wp=6u wn=2u wnand=0.6u $ 255 fF of sampling gates in 1 ns at ss
-xitrkb trk trkb vdd vss sar_io_inv_stack wp=2u wn=2u $ 139 fF
+xitrk trk_l pdb trk vdd vss sar_io_iso wp=6.5u wn=2u wnand=1u $ 255 fF of sampling gates in 0.9 ns at ss
+xitrkb trk trkb vdd vss sar_io_inv_stack wp=2u wn=1.6u $ 139 fF in 0.85 ns
 xitps tps_l pdb tps vdd vss sar_io_iso wp=0.6u $ 16 fF
-xitpsb tps tpsb vdd vss sar_io_inv_stack
-xidrv drv_l pdb en vdd vss sar_io_iso wp=1.5u wn=0.6u $ 60 fF of driver enables
-xidrvb en enb vdd vss sar_io_inv_stack wp=1u wn=1u
-xicen cen_l clkg clkc vdd vss sar_io_iso wp=1.5u wn=0.6u $ up to 50 fF of StrongARM clock
-xbias1 pdb biasenb vdd vss sar_io_inv_stack
+xitpsb tps tpsb vdd vss sar_io_inv_stack $ a few fF
+xidrv drv_l pdb en vdd vss sar_io_iso wp=2u wn=0.6u wnand=0.5u $ 60 fF of leg enables and wire in 0.85 ns
+xidrvb en enb vdd vss sar_io_inv_stack wp=1u wn=1.2u $ 60 fF
+xicen cen_l clkg clkc vdd vss sar_io_iso wp=1.5u wn=0.6u $ up to 50 fF of StrongARM clock in 0.75 ns
+xbias1 pdb biasenb vdd vss sar_io_inv_stack $ 10 fF of bias switches, timing relaxed
 xbias2 biasenb biasen vdd vss sar_io_inv lp=0.35u
-xfast settled_l pdi fast vdd vss sar_io_nor
-xfastb fast fastb vdd vss sar_io_inv_stack wp=0.6u $ 20 fF fast-start PMOS gate
+xfast settled_l pdi fast vdd vss sar_io_nor $ 10 fF
+xfastb fast fastb vdd vss sar_io_inv_stack wp=0.6u $ 20 fF of fast-start PMOS gate
 
 * OUTPUT ISOLATION
-* default iso sizes drive the 20 fF pin load in about 0.7 ns at ss
+* default sizes drive the 20 fF pin load in 0.8 ns at ss
 xo9 dl9 pdb dout9 vdd vss sar_io_iso
 xo8 dl8 pdb dout8 vdd vss sar_io_iso
 xo7 dl7 pdb dout7 vdd vss sar_io_iso

@@ -189,7 +189,7 @@ def power_figures(path, vdd, vref, start, stop):
 
 WAKE_LOW = ["ready", "valid", *[f"dout{bit}" for bit in range(BITS)], "trk", "tps", "en", "clkc", "fast"]
 WAKE_HIGH = ["trkb", "tpsb", "enb"]
-WAKE_COLUMNS = ["pd", "valid", "ready", "tps", *[f"dout{bit}" for bit in range(BITS)],
+WAKE_COLUMNS = ["pd", "rst", "valid", "ready", "tps", *[f"dout{bit}" for bit in range(BITS)],
                 "trk", "trkb", "tpsb", "en", "enb", "clkc", "fast"]
 
 
@@ -211,22 +211,34 @@ def reset_violations(table, vdd, start, stop):
     return found
 
 
+class Wake:
+    """One release from power-down, as measured."""
+
+    def __init__(self, delay, reset_delay, first, settled, violations):
+        self.delay = delay                # release to the first track
+        self.reset_delay = reset_delay    # release to the logic's reset release
+        self.first = first
+        self.settled = settled
+        self.violations = violations
+
+
 def wake_case(path, vdd, period, settle=50e-9):
-    """Release-to-track delay, first code, settled (last) code and reset faults."""
+    """The release of one wake run, its first and settled (last) codes and reset faults."""
     table = read_table(path, WAKE_COLUMNS)
     time = table["time"]
     releases = crossings(time, table["pd"], vdd / 2, rising=False)
     if len(releases) != 1:
         raise MeasurementError(f"{len(releases)} power-down releases found, one expected")
     release = releases[0]
+    resets = [moment for moment in crossings(time, table["rst"], vdd / 2, rising=False) if moment > release]
     tracks = [moment for moment in crossings(time, table["trk"], vdd / 2, rising=True) if moment > release]
-    if not tracks:
-        raise MeasurementError("no track after release")
+    if not resets or not tracks:
+        raise MeasurementError("no reset release or no track after power-down release")
     codes = [code for _, code in conversions(table, vdd, period)]
     if len(codes) < 2:
         raise MeasurementError(f"{len(codes)} conversions after release, at least two expected")
     violations = reset_violations(table, vdd, settle, release)
-    return tracks[0] - release, codes[0], codes[-1], violations
+    return Wake(tracks[0] - release, resets[0] - release, codes[0], codes[-1], violations)
 
 
 def main(argv=None):

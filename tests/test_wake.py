@@ -6,7 +6,7 @@ VDD = 1.2
 PERIOD = 1 / 2.8e6
 
 
-def wake_table(path, release=2e-6, delay=1e-6, codes=(9, 8), faults=()):
+def wake_table(path, release=2e-6, delay=1e-6, codes=(9, 8), faults=(), reset_delay=80e-9):
     """PD released at release; frames from release + delay, VALID at 13.5T of each."""
     step = PERIOD / 10
     track = release + delay
@@ -21,6 +21,7 @@ def wake_table(path, release=2e-6, delay=1e-6, codes=(9, 8), faults=()):
         for name in measure.WAKE_HIGH:
             levels[name] = VDD
         levels["pd"] = 0.0 if powered else VDD
+        levels["rst"] = 0.0 if time >= release + reset_delay else VDD
         if frame >= 0:
             levels["trk"] = VDD if phase < 3 * PERIOD else 0.0
             levels["trkb"] = VDD - levels["trk"]
@@ -39,20 +40,22 @@ def wake_table(path, release=2e-6, delay=1e-6, codes=(9, 8), faults=()):
 
 
 def test_wake_known_answer(tmp_path):
-    delay, first, settled, violations = measure.wake_case(wake_table(tmp_path / "w.txt", codes=(12, 9, 8)), VDD, PERIOD)
-    assert delay == pytest.approx(1e-6, abs=PERIOD / 10)
-    assert (first, settled) == (12, 8)
-    assert violations == []
+    wake = measure.wake_case(wake_table(tmp_path / "w.txt", codes=(12, 9, 8)), VDD, PERIOD)
+    assert wake.delay == pytest.approx(1e-6, abs=PERIOD / 10)
+    assert wake.reset_delay == pytest.approx(80e-9, abs=PERIOD / 10)
+    assert (wake.first, wake.settled) == (12, 8)
+    assert wake.violations == []
 
 
-def test_wake_delay_follows_release(tmp_path):
-    table = wake_table(tmp_path / "w.txt", delay=0.8e-6)
-    assert measure.wake_case(table, VDD, PERIOD)[0] == pytest.approx(0.8e-6, abs=PERIOD / 10)
+def test_wake_delays_follow_release(tmp_path):
+    wake = measure.wake_case(wake_table(tmp_path / "w.txt", delay=0.8e-6, reset_delay=150e-9), VDD, PERIOD)
+    assert wake.delay == pytest.approx(0.8e-6, abs=PERIOD / 10)
+    assert wake.reset_delay == pytest.approx(150e-9, abs=PERIOD / 10)
 
 
 @pytest.mark.parametrize("name", ["ready", "valid", "dout9", "trk", "clkc", "fast", "trkb", "enb"])
 def test_wake_flags_a_control_off_its_reset_level(tmp_path, name):
-    violations = measure.wake_case(wake_table(tmp_path / "w.txt", faults=(name,)), VDD, PERIOD)[3]
+    violations = measure.wake_case(wake_table(tmp_path / "w.txt", faults=(name,)), VDD, PERIOD).violations
     assert len(violations) == 1 and violations[0].startswith(name)
 
 
@@ -77,3 +80,8 @@ def test_wake_needs_two_conversions(tmp_path):
 def test_wake_missing_table(tmp_path):
     with pytest.raises(measure.MeasurementError):
         measure.wake_case(tmp_path / "none.txt", VDD, PERIOD)
+
+
+def test_wake_needs_a_reset_release(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.wake_case(wake_table(tmp_path / "w.txt", reset_delay=1.0), VDD, PERIOD)

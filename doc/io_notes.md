@@ -1,0 +1,91 @@
+# sar_io
+
+sar_io is the only part of the macro that stays powered from VDD in power-down. It buffers PD and CLK, blocks the clock to the logic, switches the VDDL header and clamp, releases the logic's reset, and holds every analog control and every output pin at a safe level while PD is high. It contains gates only, no bias.
+
+In operation every control follows its logic signal (trk_l, tps_l, drv_l, cen_l, settled_l, ready_l, valid_l, dl9 to dl0). These come from the logic on VDDL and are low while the logic is in reset.
+
+## Ports
+
+| port | drives | load in the bench | in power-down |
+|---|---|---|---|
+| clk_pin, pd_pin | input pins | 50 Ohm source, 0.5 ns edges | CLK runs, PD high |
+| clkg | logic clock, CLK gated by PD | two kit flip-flops and 20 fF | 0 |
+| rst | logic reset, high active | kit inverter and 20 fF | VDD |
+| vddl | logic and driver gate stages | sar_driver, 360 fF of logic | 0, clamped |
+| trk, trkb | bottom-plate gates | 255 fF, 139 fF | 0, VDD |
+| tps, tpsb | top-plate switches | 16 fF, 5 fF | 0, VDD |
+| en, enb | driver enables | the driver's 22 legs and 60 fF each | 0, VDD |
+| clkc | StrongARM clock, clkg AND cen_l | 50 fF | 0 |
+| biasen, biasenb | bias switches | 10 fF each | 0, VDD |
+| fast, fastb | VCM fast start, NOT settled_l AND NOT PD | 10 fF, 20 fF | 0, VDD |
+| dout9 to dout0, valid, ready | output pins | 20 fF each | 0 |
+
+## Low-leakage gates
+
+At ff, 1.32 V and 125 C a minimum sg13_lv NMOS of 1 um leaks 7 nA and a PMOS 15 nA. Every gate in sar_io is therefore chosen so that the devices that are off in power-down leak as little as their drive allows.
+
+- A PMOS that is off in power-down has L = 0.35 um. It leaks 2.1 nA per um instead of 15 nA and keeps 45% of its drive at ss, so its on/off ratio is three times that of a 0.13 um device. Stacking PMOS at this length gains nothing.
+- An NMOS that is off in power-down stays at L = 0.13 um, because longer sg13_lv NMOS leak more. It is stacked in pairs, which leak a quarter of a single device for half the drive. A 0.3 um NMOS leaks as much as a 0.15 um one, so 0.3 um is our minimum.
+- Each isolation gate is a NAND with pdb followed by an inverter. With PD high both NAND inputs are low, so the NMOS pair is off as a stack, and only the inverter's long PMOS is left.
+- CLK keeps toggling in power-down, so it goes straight into a NAND with pdb, whose PD side is a pair. No node toggles beyond that gate.
+- The header is a pair of 16 um PMOS at L = 0.25 um, 0.5 kOhm on at ss. A 0.13 um pair of the same resistance leaks 36 nA, this one 16 nA.
+
+## Reset release
+
+A detector inverter on VDDL has a 1 um PMOS against three 0.3 um NMOS in series, so it trips only once VDDL is well up (0.93 V of 1.08 V at ss). Its output runs through an RC delay (rhigh of 120 um by 0.5 um into a 100 um2 MIM) and a Schmitt trigger into a NAND with pdb, whose output is rst. VDDL is up about 5 ns after PD falls, and the release comes 48 to 150 ns after it, so the synchroniser always leaves reset on a settled rail. rst rises within a gate delay of PD, because pdb enters the last NAND.
+
+A PMOS gated by pdb recharges the RC node at once when PD rises. A PD pulse of any length therefore restarts the whole delay.
+
+## Results
+
+All figures are schematic, from benches/io_wake.sp run with `signoff sim` at each corner, with sar_io and sar_driver as cells. The bench releases PD just after a CLK edge, and raises PD again for 30 ns later on. Edges are 10 to 90%, taking the slower of rise and fall.
+
+| figure | slow | typ | fast | requirement |
+|---|---|---|---|---|
+| release_ns, PD fall to rst fall | 149.8 | 84.5 | 47.9 | 250 or less |
+| vddl_at_release_v | 1.0796 | 1.1990 | 1.3166 | 0.9 VDD or more |
+| vddl_at_release_ratio | 0.9996 | 0.9992 | 0.9975 | |
+| vddl_at_detect_v | 0.929 | 0.938 | 1.011 | |
+| vddl_rise_ns, PD fall to 90% | 4.8 | 3.6 | 3.0 | |
+| sync_reset_ok | 1 | 1 | 1 | 1 |
+| sync_release_ok | 1 | 1 | 1 | 1 |
+| rst_assert_ns, PD rise to rst rise | 0.78 | 0.53 | 0.42 | |
+| release_again_ns, after the 30 ns pulse | 149.0 | 84.4 | 48.0 | 250 or less |
+| vddl_at_release_again_v | 1.0796 | 1.1989 | 1.3165 | 0.9 VDD or more |
+| iso_error_mv, worst distance from the rail in power-down | 0.083 | 0.069 | 0.065 | |
+| pd_current_na, VDD of sar_io with CLK running | 0.21 | 0.95 | 80.7 | under 200 |
+| edge_max_ns (trk) | 0.92 | 0.79 | 0.74 | about 1 |
+
+Edges at slow, in ns: trk 0.92, trkb 0.84, tps 0.58, tpsb 0.29, en 0.84, enb 0.85, clkc 0.73, clkg 0.61, fast 0.76, fastb 0.81, dout, valid and ready 0.76, biasen and biasenb 0.66, rst 0.77.
+
+sync_release_ok means that the first flop rose within 20 ns after the first clkg edge following release, and the second within 20 ns after the second edge.
+
+## Power-down current at the fast corner
+
+The split below reads 80.8 nA in all. It comes from the same bench and window on a copy of the netlist with a zero-volt source in each instance's supply.
+
+| part | nA |
+|---|---|
+| 12 output gates, 1.9 each | 23.1 |
+| header pair | 15.7 |
+| trk | 13.2 |
+| en and enb | 7.0 |
+| clkc | 3.7 |
+| bias and fast-start gates | 3.5 |
+| clock gate and clkg | 3.1 |
+| reset release | 3.0 |
+| trkb | 2.9 |
+| PD buffers | 2.9 |
+| tps and tpsb | 2.7 |
+
+## Failures met on the way
+
+- The first version of the block drew 438 nA at the fast corner in the same bench. Minimum-length PMOS were off in every output stage (trk alone 52 nA, each output pin 10.5 nA), the CLK input inverter toggled in power-down (42 nA), the header was a 0.13 um pair (36 nA), and the detector's 2 um long NMOS leaked 13 nA. The gates above fix this.
+- In that version a 30 ns PD pulse at ss released rst 0.8 ns after PD fell, with VDDL at 0.15 V, because the RC node had not recharged. The recharge PMOS fixes this.
+- With a plain inverter after the RC node, rst crossed mid-supply slowly, and the slow-corner run stopped with "timestep too small" while the clock was high. The Schmitt trigger fixes this and keeps rst from bouncing on supply noise.
+
+## Open points
+
+- The header's 0.5 kOhm was kept without a VDDL droop run with the logic. Halving its width would save about 8 nA.
+- The bench releases at one phase only. Release close to a clkg edge, and the flops' recovery time there, were not simulated.
+- The loads on en, enb, clkg and rst are estimates until the logic is synthesised and the whole circuit is run.
