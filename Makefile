@@ -14,14 +14,14 @@ setup:
 
 # CONVERTER ON TRANSISTORS
 typ: cosim cdac-check
-	$(SIGNOFF) sim $(CONFIG) codes --corner typ
+	$(SIGNOFF) sim $(CONFIG) codes --corner typ --samples 0
 
 corners: cosim cdac-check
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) codes --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) codes --corner $$corner --samples 0 || exit 1; done
 	$(SIGNOFF) sim $(CONFIG) codes --corner typ --samples 8
 
 wake: cosim cdac-check
-	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) wake --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) wake --corner $$corner --samples 0 || exit 1; done
 
 # NOT BUILT YET
 dac:
@@ -59,7 +59,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest pending signoff
 
 clean: cosim-clean
 	rm -rf build

@@ -4,9 +4,8 @@ comparator block bench
 .param per=357.142857n
 .param tstart=100n
 .param tramp0={tstart+2*per}
-.param tramp1={tstart+42*per}
-.param tpd={tstart+49*per}
-.param tstop={tpd+3u}
+.param tramp1={tstart+62*per}
+.param tpd={tstart+69*per}
 
 * SUPPLY
 vsupply supply 0 {vdd}
@@ -14,7 +13,7 @@ rsupply supply vdd 1
 vhost host 0 {vdd}
 
 * BIAS STAND-IN
-* one tail unit as a 1 uA diode; in power-down the current stops and vbp is pulled to VDD
+* one tail unit as a 1 uA diode, pulled to VDD in power-down
 xbiasdiode vbp vbp host host sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xbiasclamp vbp en host host sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 ibias vbp 0 pwl(0 1u {tpd} 1u {tpd+1n} 0)
@@ -26,23 +25,23 @@ ren ensource en 100
 renb enbsource enb 100
 
 * CLOCK
-* 49 pulses, then held low for power-down
-vclock clocksource 0 pulse(0 {vdd} {tstart} 0.5n 0.5n 177.5n {per} 49)
+* 69 pulses, then held low for power-down
+vclock clocksource 0 pulse(0 {vdd} {tstart} 0.5n 0.5n 177.5n {per} 69)
 rclock clocksource clk 50
 
 * INPUTS
-* differential command in volts: settle, slow ramp over 40 cycles, then large steps
+* differential command in volts: settle, slow ramp over 60 cycles, then large steps
 * steps land at falling clock edges, as the DAC switches
 vcm cm 0 0.45
 vdiff diff 0 pwl(
-+ 0 -2m {tramp0} -2m {tramp1} 2m
-+ {tstart+42*per+178.5n} 2m {tstart+42*per+179.5n} -0.84
-+ {tstart+43*per+178.5n} -0.84 {tstart+43*per+179.5n} 0.84
-+ {tstart+44*per+178.5n} 0.84 {tstart+44*per+179.5n} -0.84
-+ {tstart+45*per+178.5n} -0.84 {tstart+45*per+179.5n} 0.1m
-+ {tstart+46*per+178.5n} 0.1m {tstart+46*per+179.5n} 0.84
-+ {tstart+47*per+178.5n} 0.84 {tstart+47*per+179.5n} -0.1m
-+ {tstart+48*per+178.5n} -0.1m {tstart+48*per+179.5n} 0 )
++ 0 -3m {tramp0} -3m {tramp1} 3m
++ {tstart+62*per+178.5n} 3m {tstart+62*per+179.5n} -0.84
++ {tstart+63*per+178.5n} -0.84 {tstart+63*per+179.5n} 0.84
++ {tstart+64*per+178.5n} 0.84 {tstart+64*per+179.5n} -0.84
++ {tstart+65*per+178.5n} -0.84 {tstart+65*per+179.5n} 0.1m
++ {tstart+66*per+178.5n} 0.1m {tstart+66*per+179.5n} 0.84
++ {tstart+67*per+178.5n} 0.84 {tstart+67*per+179.5n} -0.1m
++ {tstart+68*per+178.5n} -0.1m {tstart+68*per+179.5n} 0 )
 einp inpsource cm diff 0 0.5
 einn innsource cm diff 0 -0.5
 rinp inpsource inp 1k
@@ -67,26 +66,26 @@ echo "tail_vds_mv = $&tail_vds_mv"
 
 * TRANSIENT
 * the transient opens a new plot, so the timing constants are set after it
-tran 0.1n 20.6u
+tran 0.1n 27.8u
 let per = 357.142857e-9
 let tstart = 100e-9
-let tpd = tstart+49*per
+let tpd = tstart+69*per
 let tstop = tpd+3e-6
 let half = v(vdd)[0]/2
 let high = 0.9*v(vdd)[0]
 let low = 0.1*v(vdd)[0]
 
 * OFFSET
-* the ramp rises 0.1 mV a cycle from -2 mV at edge 2, so the first high decision brackets the offset
+* the ramp rises 0.1 mV a cycle from -3 mV at edge 2, so the first high decision brackets the offset
 let from = tstart+1.5*per
 meas tran tflip when v(comp)=$&half rise=1 from=$&from
 let edge = floor((tflip-tstart)/per)
-let offset_mv = -2+(edge-2)*0.1-0.05
+let offset_mv = -3+(edge-2)*0.1-0.05
 echo "offset_mv = $&offset_mv"
 
 * DECISIONS
 * sampled just before each falling edge, as the logic samples comp
-compose edges values 2 42 43 44 45 46 47 48
+compose edges values 2 62 63 64 65 66 67 68
 compose expect values 0 1 0 1 0 1 1 0
 let errors = 0
 let n = 0
@@ -103,23 +102,35 @@ echo "decision_errors = $&errors"
 
 * RESOLVE TIME
 * 0.1 mV right after a full-scale input of the other sign, both directions
-let from = tstart+45.5*per
-meas tran clkrise when v(clk)=$&half rise=1 from=$&from
-meas tran comprise when v(comp)=$&high rise=1 from=$&from
-let from = tstart+47.5*per
-meas tran clkfall when v(clk)=$&half rise=1 from=$&from
-meas tran compfall when v(comp)=$&low fall=1 from=$&from
-let resolve_rise = (comprise-clkrise)*1e9
-let resolve_fall = (compfall-clkfall)*1e9
+* comp times are preset to zero, so a decision that is wrong or late gives a negative time, which fails a max limit
+* without an ngspice error that would void the other figures of a mismatch sample
+let compup = 0
+let compdown = 0
+let from = tstart+65.5*per
+let to = tstart+66*per+178e-9
+meas tran clockup when v(clk)=$&half rise=1 from=$&from
+meas tran compup when v(comp)=$&high rise=1 from=$&from to=$&to
+let from = tstart+67.5*per
+let to = tstart+68*per+178e-9
+meas tran clockdown when v(clk)=$&half rise=1 from=$&from
+meas tran compdown when v(comp)=$&low fall=1 from=$&from to=$&to
+let resolve_rise = (compup-clockup)*1e9
+let resolve_fall = (compdown-clockdown)*1e9
 let resolve_ns = resolve_rise
 if resolve_fall gt resolve_rise
+  let resolve_ns = resolve_fall
+end
+if resolve_rise lt 0
+  let resolve_ns = resolve_rise
+end
+if resolve_fall lt 0
   let resolve_ns = resolve_fall
 end
 echo "resolve_ns = $&resolve_ns"
 
 * SUPPLY
 let from = tstart+2*per
-let to = tstart+42*per
+let to = tstart+62*per
 meas tran isupply avg i(vsupply) from=$&from to=$&to
 let supply_ua = -isupply*1e6
 echo "supply_ua = $&supply_ua"

@@ -1,8 +1,8 @@
 .subckt sar_preamp inp inn outp outn vbp en enb vdd vss
 
 * TAIL
-* four copies of the bias diode's unit, 4 uA; 8 um fingers stay below the wide-finger threshold shift
-xtail1 tail vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 0.17 V across it at ss, -40 C
+* four copies of the bias diode's unit for 4 uA, 0.20 V across them at ss, 1.08 V, -40 C
+xtail1 tail vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 8 um fingers, because fingers above about 20 um need more gate drive in the kit's model
 xtail2 tail vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xtail3 tail vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xtail4 tail vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
@@ -13,7 +13,7 @@ xinputp outn inp tail tail sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.
 xinputn outp inn tail tail sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * LOADS
-* diode of two units beside a cross-coupled unit: gain about (1+0.5)/(1-0.5) over the diode-only gain, with no hysteresis
+* two diode units and one cross-coupled unit a side triple the diode-only gain without hysteresis
 xdiodep1 outp outp footp vss sg13_lv_nmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long and narrow, so low gm/I keeps load offset and noise small
 xdiodep2 outp outp footp vss sg13_lv_nmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcrossp outp outn footp vss sg13_lv_nmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -22,7 +22,7 @@ xdioden2 outn outn footn vss sg13_lv_nmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u
 xcrossn outn outp footn vss sg13_lv_nmos w=0.5u l=6u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * POWER-DOWN
-* stacked series switches break every path from VDD; the stack leaks 1.6 nA a leg at ff, 125 C
+* stacked series switches cut every path from VDD and leak 1.6 nA a leg at ff, 125 C
 xfootp footp en stackp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a few mV at 2 uA
 xstackp stackp en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xfootn footn en stackn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -106,7 +106,34 @@ Rows 12 on were found in simulation while the first cut was built.
      - Reset released at about VDD/2 at ss, 1.08 V, -40 C, before the
        synchroniser's flip-flops have been reset.
      - major
-     - sar_io releases reset from a detector that trips near VDD - VTP,
-       after an RC delay that covers the slow corner.
-     - io_wake bench of sar_io with the kit's flip-flops as the
-       synchroniser, at the slow corner.
+     - The detector in sar_io sets a 1 um PMOS against three 0.3 um NMOS in
+       series, so it trips at 0.93 V of 1.08 V at ss. An RC delay and a
+       Schmitt trigger follow, and rst comes free 48 to 150 ns after PD
+       falls, with VDDL within 0.1 % of VDD.
+     - io_wake bench of sar_io with two kit flip-flops (sg13g2_dfrbp_1) on
+       VDDL as the synchroniser, at slow, typ and fast (doc/io_notes.md).
+   * - 12
+     - sar_io drew 438 nA in power-down at ff, 1.32 V, 125 C in its first
+       cut, from wide buffers with VDD across their off devices and a CLK
+       inverter that kept toggling.
+     - major
+     - PMOS that are off in power-down at L = 0.35 um, NMOS in stacked
+       pairs, CLK straight into a NAND with pdb, a longer header pair. The
+       block now draws 80.7 nA.
+     - io_wake bench at the fast corner, and the standby bench.
+   * - 13
+     - A PD pulse of 30 ns at the slow corner released reset 0.8 ns after
+       PD fell, with VDDL at 0.15 V, because the RC node had not recharged.
+     - major
+     - A PMOS gated by pdb recharges the RC node as soon as PD rises, so
+       every pulse restarts the whole delay.
+     - io_wake bench, which raises PD for 30 ns and measures the second
+       release.
+   * - 14
+     - The first latch drove a NAND SR latch from its outputs, whose input
+       capacitance depends on the stored state. This left about 4 mV of
+       memory, and 0.1 mV after a full-scale input of the other sign was
+       decided wrongly at typ.
+     - major
+     - Isolation inverters after the StrongARM outputs and a NOR SR latch.
+     - comparator bench, which counts wrong decisions over eight checks.

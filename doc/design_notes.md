@@ -21,3 +21,7 @@ signoff reads figures printed as `name = value` and files them under the bench's
 ## Power-down current of the always-on block
 
 The first standby run at the fast corner drew 495 nA from VDD and VREF with the logic left out, against 500 nA for the whole macro. A run with an ammeter in each block's supply (build/lead/standby_probe.sp) put 437 nA in sar_io, whose wide buffers leak with a full VDD across their off devices at 125 C. The sampling block drew 24 nA, the latch 17 nA, the preamp and the bias 6 nA each, and VREF 5 nA.
+
+## Preamp tail current
+
+The bias block's diode was first drawn as a 4 um by 1 um PMOS, while the preamp tail is four copies of a 16 um by 1 um unit, so the tail ran at about 16 uA instead of 4 uA in the first whole-circuit runs. The diode now is exactly the tail unit (16 um by 1 um in two fingers). The codes, wake and power figures in the README come from runs made after this change.

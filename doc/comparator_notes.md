@@ -1,0 +1,75 @@
+# Comparator
+
+The comparator is a continuous-time preamplifier (sar_preamp) followed by a clocked latch (sar_latch). The preamplifier isolates the DAC top plates from the latch kickback and gives enough gain that the latch offset is small against the input pair. comp is high when v(inp) is above v(inn) at the preamplifier input.
+
+## Preamplifier
+
+The input pair is PMOS in weak inversion, with its bulk on the tail node so that body effect takes nothing from the tail headroom. The tail is four separate copies of the bias unit, driven from vbp, and carries 4 uA.
+
+Each side has two diode-connected NMOS units and one cross-coupled unit of the same size. The cross-coupled unit cancels a third of the load conductance, which triples the gain of diode loads alone. Its conductance stays at half that of the diode, so the stage cannot latch and shows no hysteresis. The ratio is set by geometry alone and holds over the corners, and no common-mode feedback is needed. The loads are long and narrow, so their low gm/I keeps their share of offset and noise small.
+
+| device | size (W/L, fingers) | reason |
+|---|---|---|
+| xtail1 to xtail4 | 16 um / 1 um, 2 | bias unit, 0.20 V across it at ss, 1.08 V, -40 C |
+| xinputp, xinputn | 32 um / 1 um, 4 | 32 um2 each, weak inversion at 2 uA |
+| xdiode*, xcross* | 0.5 um / 6 um | low gm/I for offset, small enough for recovery |
+| xfoot*, xstack* | 1 um / 0.13 um, stacked | power-down switch, a few mV at 2 uA |
+| xparkp, xparkn | 0.22 um / 0.13 um | holds the outputs at VDD in power-down |
+
+Fingers are 8 um wide at most. Single fingers wider than about 20 um need more gate drive in the kit's model, and a 32 um single-finger input device left 0.1 V less across the tail at ss, -40 C.
+
+## Bias unit
+
+The tail unit, which the bias diode must copy exactly, is:
+
+    sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+
+The diode carries 1 uA, so each tail copy carries about 1 uA. The tail sits at 0.2 V or more at every corner, where a unit stays within a few percent of the diode current.
+
+## Latch
+
+The latch is a StrongARM stage with NMOS inputs, precharged high while clk is low. Its tail is two stacked devices because the inputs sit at VDD in power-down.
+
+- Input pair 4 um / 1 um, cross-coupled pairs 1 um / 0.5 um for matching. Resolution takes 2 to 3 ns, far inside the 50 ns allowed.
+- Each StrongARM output drives one minimum inverter, and these drive a NOR SR latch. The inverters always start low, so the load on latp and latn does not depend on the previous decision.
+- The SR latch holds comp through the reset phase, so comp is stable when the logic samples it on the falling edge of clk.
+- A minimum inverter drives comp (15 fF of logic input and wire), and its edge is included in the resolve time below.
+- With clk low no static path exists. Logic widths are minimum because leakage at ff, 125 C matters more than speed here.
+
+## Power-down
+
+In power-down (en low, enb high) the stacked NMOS switches in each load leg open every path from VDD through the preamplifier, and vbp is pulled to VDD by the bias block. The outputs are parked at VDD by the two small PMOS devices, so the latch inputs are defined. enb is not needed inside the preamplifier and is left unconnected.
+
+Note that with the outputs parked high, the tail node and the input wells rise to VDD. The input gates then tunnel about 3.5 nA each into the inputs at ff, 1.32 V, 125 C. In active operation at the same corner the gate current is 17 pA at 0.45 V and 0.74 nA into an input held at 0.03 V, which moves a 5.5 pF top plate by about 0.05 mV in one bit cycle.
+
+## Results
+
+All figures are schematic, from benches/comparator.sp run by `signoff sim` with sar_preamp and sar_latch listed as cells. The testbench feeds the inputs through 1 kOhm onto 5.5 pF, the clock through 50 Ohm with 0.5 ns edges, VDD through 1 Ohm, and vbp from a diode of the tail unit on 1 uA.
+
+| figure | typ | slow | fast | fast at 1.08 V |
+|---|---|---|---|---|
+| gain | 8.49 | 8.85 | 8.36 | 8.38 |
+| tail_vds_mv | 409 | 204 | 661 | 422 |
+| offset_mv | 0.05 | 0.05 | 0.05 | 0.05 |
+| decision_errors | 0 | 0 | 0 | 0 |
+| resolve_ns | 2.02 | 2.75 | 2.17 | 2.09 |
+| supply_ua | 4.17 | 3.98 | 4.38 | 4.28 |
+| pd_current_na | 1.0 | 0.20 | 27.3 | 20.3 |
+
+- offset_mv is the middle of the 0.1 mV step at which the ramp first decides high, so the systematic offset lies between 0 and +0.1 mV at every corner.
+- decision_errors counts wrong decisions among eight checks: both ends of the ramp, full-scale inputs of both signs (each input at 0.03 V or 0.87 V), and 0.1 mV of each sign on the clock after a full-scale input of the other sign.
+- resolve_ns runs from the clk rise to comp within 10% of its final rail, for those two 0.1 mV decisions.
+- pd_current_na is the VDD current after 2 us in power-down. At the fast corner about 7 nA of it is the gate tunnelling into the inputs, about 3 nA the switch stacks and about 17 nA the leakage of the latch logic.
+- In a 30-sample mismatch run of the same testbench at typ, the offset sigma was MISMATCH_SIGMA mV.
+- A .noise run of the preamplifier with the latch as load, integrated from 10 kHz to 10 GHz at its differential output and divided by the gain, gave 0.14 mV rms at typ, 0.12 mV at slow and 0.16 mV at fast. This is an estimate, since ngspice has no periodic noise analysis.
+
+## Recovery and gain
+
+The preamplifier output settles with a time constant of about 18 ns at ff, 125 C, and most of the 178 ns between a DAC step and the next decision is needed after a full-scale trial. At the fast corner the output reached 0.67 mV at the decision that follows a -0.84 V trial, against 0.77 mV for the same input during the slow ramp. The testbench input settles in 5.5 ns, faster than the DAC, so the margin in the converter is smaller.
+
+The gain is about 8.5 rather than 10. Larger or longer loads raise the gain and lower the load offset, but they slow this recovery at the fast corner. A longer input pair (1.5 um) lowered the gain to 7.9 and the recovered output to 0.62 mV, so it was not kept. The latch offset referred to the input is about 0.35 mV sigma at this gain.
+
+## Problems met
+
+- The first latch drove a NAND SR latch directly from latp and latn. The NAND input capacitance depends on the stored state, which gave the latch a memory of about 4 mV at its input. A 0.1 mV input after a full-scale input of the other sign was decided wrongly at typ. The isolation inverters and the NOR latch removed it.
+- The first power-down current at ff, 125 C was 77 nA, from single load switches, a single 2 um latch tail and wider logic devices. The switch stacks, the stacked tail and minimum logic widths brought it to 27 nA.
