@@ -1,6 +1,5 @@
 comparator block bench
 
-.option method=gear reltol=1e-4
 .param per=357.142857n
 .param tstart=100n
 .param tramp0={tstart+2*per}

@@ -9,7 +9,7 @@ xtail4 tail vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u
 
 * INPUT PAIR
 * bulk on the tail, so no body effect eats the tail headroom
-xinputp outn inp tail tail sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ 32 um2, 0.64 mV pair offset sigma; weak inversion at 2 uA
+xinputp outn inp tail tail sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ 32 um2 for 0.64 mV pair offset sigma, weak inversion at 2 uA
 xinputn outp inn tail tail sg13_lv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * LOADS

@@ -45,7 +45,8 @@ Rows 12 on were found in simulation while the first cut was built.
      - First track on the third rising edge after reset release. A 10 kOhm
        fast-start section drives VCM from release on.
      - wake bench at every corner, releasing 1.00 us before the first
-       track and at the early phase; it prints the measured delays.
+       track and at the early phase; it prints the measured delays (1.0007
+       to 1.0010 us, and 0.781 to 0.884 us early).
    * - 4
      - Sampling-gate dead zone at ss, 1.08 V, -40 C: VTN + VTP exceeds VDD
        and Ron peaks above 1.4 kOhm at mid-range.
@@ -69,7 +70,8 @@ Rows 12 on were found in simulation while the first cut was built.
      - The switch is a stack of three 2.2 um NMOS (19 kOhm at ss). It leaks
        0.90 nA at the fast corner, above the 0.5 nA that the 0.2 LSB budget
        assumed. The drift only accrues while a plate sits well below VCM.
-     - codes bench at the fast corner, where codes 8 and 1015 show it.
+     - codes bench at the fast corner, where codes 8 and 1015 show it
+       (both exact in the signoff run of the first cut).
    * - 7
      - IBIAS in power-down flowed to VSS outside the measured pins.
      - minor
@@ -91,7 +93,8 @@ Rows 12 on were found in simulation while the first cut was built.
      - major
      - The fast start stays on through the first track and ends on the
        rising edge half a period before the first sampling edge.
-     - wake bench at codes 8 and 1015, judging the worse.
+     - wake bench at codes 8 and 1015, judging the worse (0 LSB at typ, slow
+       and fast in the signoff run of the first cut).
    * - 10
      - VREF leaking to an input at 0 V in power-down: with VDDL at VSS the
        drivers' PMOS conduct, so the bit lines sit at VREF while the off
@@ -101,7 +104,7 @@ Rows 12 on were found in simulation while the first cut was built.
        power-down (PMOS gate at VDD, NMOS gate at VSS), so the bit lines
        float and follow the input.
      - standby bench with the inputs at 0/0.9 V and 0.9/0 V, reporting the
-       larger current.
+       larger current (139 nA in both cases at fast, analog part only).
    * - 11
      - Reset released at about VDD/2 at ss, 1.08 V, -40 C, before the
        synchroniser's flip-flops have been reset.

@@ -13,20 +13,20 @@ The inputs are sampled on the bottom plates of a binary-weighted differential ca
 
 ## Results
 
-Every figure is from a transistor-level simulation of the schematic, with estimated wire loads and the SAR logic in d_cosim; nothing is extracted yet. The whole-circuit figures come from `signoff run signoff/giebel_sar.toml` (codes, wake, standby, power), the block figures from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` and the block notes in doc/.
+Every figure is from a transistor-level simulation of the schematic, with estimated wire loads and the SAR logic in d_cosim; nothing is extracted yet. The whole-circuit figures come from one `signoff run signoff/giebel_sar.toml` (benches codes, wake, standby and power; 13.4 minutes on 8 cores, 93 CPU minutes), the block figures from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` and the block notes in doc/.
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
 | worst code error, eight fixed inputs | 3 LSB | 0 | 0 | 0 | codes, schematic |
-| worst code error, 8 mismatch samples at typ | 3 LSB | 1 (7 samples) | | | codes, schematic |
+| worst code error, 8 mismatch samples at typ | 3 LSB | 1 | | | codes, schematic |
 | wake error, track 1.00 us after release, codes 8 and 1015 | 2 LSB | 0 | 0 | 0 | wake, schematic |
-| release to first track, early phase | | 0.819 us | 0.884 us | 0.782 us | wake, schematic |
-| power-down current, analog part only | 500 nA, logic included | | | 138.8 nA | standby, schematic |
+| release to first track, early phase | | 0.819 us | 0.884 us | 0.781 us | wake, schematic |
+| power-down current, analog part only | 500 nA, logic included | | | 139 nA | standby, schematic |
 | active power at 200 kS/s, analog part only | 100 uW, logic included | 10.4 uW | | | power, schematic |
 | side Ron variation over 0 to 0.9 V | 0.6 kOhm | 0.074 kOhm | 0.433 kOhm | 0.026 kOhm | sample_ron, schematic |
 | comparator noise, input referred | 0.35 mV rms | 0.14 mV rms | 0.12 mV rms | 0.16 mV rms | .noise estimate, schematic |
 
-The power-down and active figures leave out the logic, because d_cosim draws no current, so their rows stay open until the logic runs as its synthesised netlist. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. One of the eight mismatch samples stopped with 'timestep too small' in the run that made this table (doc/design_notes.md). Every row not yet met is listed in `signoff/pending`.
+The power-down and active figures leave out the logic, because d_cosim draws no current, so their rows stay open until the logic runs as its synthesised netlist. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. Every row not yet met is listed in `signoff/pending`.
 
 ## Blocks
 

@@ -6,7 +6,7 @@ The comparator is a continuous-time preamplifier (sar_preamp) followed by a cloc
 
 The input pair is PMOS in weak inversion, with its bulk on the tail node so that body effect takes nothing from the tail headroom. The tail is four separate copies of the bias unit, driven from vbp, and carries 4 uA.
 
-Each side has two diode-connected NMOS units and one cross-coupled unit of the same size. The cross-coupled unit cancels a third of the load conductance, which triples the gain of diode loads alone. Its conductance stays at half that of the diode, so the stage cannot latch and shows no hysteresis. The ratio is set by geometry alone and holds over the corners, and no common-mode feedback is needed. The loads are long and narrow, so their low gm/I keeps their share of offset and noise small.
+Each side has two diode-connected NMOS units and one cross-coupled unit of the same size. With the cross-coupled unit the net load conductance is a third of that of three diode units, so the gain is three times that of plain diode loads carrying the same current. Its conductance stays at half that of the diode, so the stage cannot latch and shows no hysteresis. The ratio is set by geometry alone and holds over the corners, and no common-mode feedback is needed. The loads are long and narrow, so their low gm/I keeps their share of offset and noise small.
 
 | device | size (W/L, fingers) | reason |
 |---|---|---|
@@ -44,7 +44,7 @@ Note that with the outputs parked high, the tail node and the input wells rise t
 
 ## Results
 
-All figures are schematic, from benches/comparator.sp run by `signoff sim` with sar_preamp and sar_latch listed as cells. The testbench feeds the inputs through 1 kOhm onto 5.5 pF, the clock through 50 Ohm with 0.5 ns edges, VDD through 1 Ohm, and vbp from a diode of the tail unit on 1 uA.
+All figures are schematic, from benches/comparator.sp run by `signoff sim` on signoff/giebel_sar.toml, with its simulator options. The testbench feeds the inputs through 1 kOhm onto 5.5 pF, the clock through 50 Ohm with 0.5 ns edges, VDD through 1 Ohm, and vbp from a diode of the tail unit on 1 uA.
 
 | figure | typ | slow | fast | fast at 1.08 V |
 |---|---|---|---|---|
@@ -52,15 +52,16 @@ All figures are schematic, from benches/comparator.sp run by `signoff sim` with 
 | tail_vds_mv | 409 | 204 | 661 | 422 |
 | offset_mv | 0.05 | 0.05 | 0.05 | 0.05 |
 | decision_errors | 0 | 0 | 0 | 0 |
-| resolve_ns | 2.02 | 2.75 | 2.17 | 2.09 |
-| supply_ua | 4.17 | 3.98 | 4.38 | 4.28 |
-| pd_current_na | 1.0 | 0.20 | 27.3 | 20.3 |
+| resolve_ns | 2.04 | 2.75 | 2.16 | 2.10 |
+| supply_ua | 4.16 | 3.98 | 4.38 | 4.28 |
+| pd_current_na | 1.05 | 0.24 | 27.4 | 20.3 |
 
 - offset_mv is the middle of the 0.1 mV step at which the ramp first decides high, so the systematic offset lies between 0 and +0.1 mV at every corner.
 - decision_errors counts wrong decisions among eight checks: both ends of the ramp, full-scale inputs of both signs (each input at 0.03 V or 0.87 V), and 0.1 mV of each sign on the clock after a full-scale input of the other sign.
 - resolve_ns runs from the clk rise to comp within 10% of its final rail, for those two 0.1 mV decisions.
 - pd_current_na is the VDD current after 2 us in power-down. At the fast corner about 7 nA of it is the gate tunnelling into the inputs, about 3 nA the switch stacks and about 17 nA the leakage of the latch logic.
-- In a 30-sample mismatch run of the same testbench at typ, the offset sigma was MISMATCH_SIGMA mV.
+- In a 30-sample mismatch run of the same testbench at typ (with Gear integration, before the deck took the project's options), offset_mv had a sigma of 0.86 mV and a mean of -0.22 mV (range -1.85 to +1.25 mV). A DC run of the preamplifier alone gave 0.99 mV over 40 samples, so we take about 1.0 mV as the estimate against the limit of 1.2 mV. Under mismatch the two 0.1 mV checks fail whenever the offset exceeds 0.1 mV, and resolve_ns then reads negative, so only offset_mv is meaningful in a sampled run.
+- The DC mismatch run, the .noise run and the waveform figures below come from scratch decks that are not kept in the project.
 - A .noise run of the preamplifier with the latch as load, integrated from 10 kHz to 10 GHz at its differential output and divided by the gain, gave 0.14 mV rms at typ, 0.12 mV at slow and 0.16 mV at fast. This is an estimate, since ngspice has no periodic noise analysis.
 
 ## Recovery and gain

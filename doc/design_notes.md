@@ -6,9 +6,9 @@ Short notes on what went wrong while the first cut was built, with the cause and
 
 The first `codes` run at typ failed before time zero with every node at NaN. In power-down the drivers are tri-stated and the sampling gates and top-plate switches are off, so every bit line and both top plates float. The kit's cap_cmim puts 55 mOhm in series with each unit, and against the picosiemens of the off devices this left the operating-point matrix singular. Every simulation of the whole circuit now runs with `rshunt=1e12` (in the `[spice]` options of signoff/giebel_sar.toml). At 1.3 V the shunts draw about 1 pA a node, which is far below any current the benches judge.
 
-## Time step collapse in a wake case
+## Time step collapse
 
-The wake case `row_1015` at typ stopped at 11.25 us with 'timestep too small' under Gear integration with reltol = 1e-4, on a comparator edge of the second frame. Trapezoidal integration at the same reltol finished, as did Gear at reltol = 1e-3, and both gave the settled code 1015 (debug runs in build/lead/wakedbg). We use trapezoidal integration with reltol = 1e-4, because a looser reltol would allow about half an LSB of error on the top plates.
+Three integration settings each stopped one whole-circuit run with 'timestep too small', always at a regenerative edge. Gear at reltol = 1e-4 stopped the wake case `row_1015` at typ on a comparator edge, with the first latch, whose NAND SR latch was replaced later (see doc/comparator_notes.md). Trapezoidal integration stopped mismatch sample 2 of the codes bench at 0.285 us, and trapezoidal integration with xmu = 0.4 stopped the wake case `row_1015` at fast at 1.009 us. Both of those are the moment at which the Schmitt trigger of the reset release in sar_io switches. With the present latch, Gear at reltol = 1e-4 finished all three failing cases with the expected codes (debug runs in build/lead/gear). The project therefore runs Gear at reltol = 1e-4. A looser reltol is avoided because it would allow about half an LSB of error on the top plates.
 
 ## One d_cosim instance a circuit
 
