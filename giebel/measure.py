@@ -248,22 +248,20 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--vref", type=float, default=None)
     parser.add_argument("--period", type=float, default=1 / 2.8e6)
-    parser.add_argument("--window", nargs=3, action="append", metavar=("NAME", "START", "STOP"), default=[])
+    parser.add_argument("--window", nargs=2, type=float, metavar=("START", "STOP"))
     args = parser.parse_args(argv)
 
     directory = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     vref = args.vref if args.vref is not None else float(os.environ.get("SIGNOFF_VREF", "0.9"))
     table = Path(args.table) if args.table else directory / f"{args.bench}.txt"
-    windows = {name: (float(start), float(stop)) for name, start, stop in args.window}
     try:
         if args.bench == "codes":
             lines = codes_figures(table, vdd, vref, args.period)
-        elif len(windows) != 1:
-            raise MeasurementError("one averaging window is needed")
+        elif args.window is None:
+            raise MeasurementError("the averaging window is missing")
         else:
-            (start, stop), = windows.values()
-            lines = power_figures(table, vdd, vref, start, stop)
+            lines = power_figures(table, vdd, vref, *args.window)
     except (MeasurementError, KeyError, ValueError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

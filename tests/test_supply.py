@@ -70,4 +70,4 @@ def test_power_command_needs_one_window(tmp_path, monkeypatch):
     supply_table(tmp_path / "power.txt", -10e-6, -2e-6, -1e-6)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["power", "--vdd", "1.2"]) == 1
-    assert measure.main(["power", "--vdd", "1.2", "--window", "frames", "1e-6", "5e-6"]) == 0
+    assert measure.main(["power", "--vdd", "1.2", "--window", "1e-6", "5e-6"]) == 0
