@@ -3,7 +3,7 @@ giebel-sar wake: power-down, then the first conversion after release
 
 * WAKE CASE
 * rising edge 5 starts the first track; a release exactly 1.00 us before it
-.param wake_release = 0.964286u
+.param wake_release = {5.5*period-1.00u}
 .param wake_code = 8
 .param wake_vdiff = {(wake_code-511.5)*lsb}
 

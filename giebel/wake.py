@@ -31,14 +31,14 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         rows = simulate("row", {code: f"{FIRST_TRACK_EDGE - 1.00e-6:.6e}" for code in CODES}, vdd)
-        early = {code: SYNCHRONISER_EDGE - rows[f"row_{code}"].reset_delay - EARLY_MARGIN for code in CODES}
-        results = {**rows, **simulate("early", {code: f"{moment:.6e}" for code, moment in early.items()}, vdd)}
+        releases = {code: SYNCHRONISER_EDGE - rows[f"row_{code}"].reset_delay - EARLY_MARGIN for code in CODES}
+        early = simulate("early", {code: f"{moment:.6e}" for code, moment in releases.items()}, vdd)
     except measure.MeasurementError as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
 
     faults = 0
-    for name, wake in results.items():
+    for name, wake in {**rows, **early}.items():
         print(f"{name}_delay_us = {wake.delay * 1e6:.4f}")
         print(f"{name}_reset_delay_ns = {wake.reset_delay * 1e9:.1f}")
         print(f"{name}_first = {wake.first}")
@@ -47,13 +47,10 @@ def main():
             print(f"wake: {name}: {violation} during power-down", file=sys.stderr)
         faults += len(wake.violations)
 
-    def cases(prefix):
-        return [wake for name, wake in results.items() if name.startswith(prefix)]
-
-    print(f"error_lsb = {max(abs(wake.first - wake.settled) for wake in cases('row'))}")
-    print(f"early_error_lsb = {max(abs(wake.first - wake.settled) for wake in cases('early'))}")
-    print(f"delay_us = {max(wake.delay for wake in cases('row')) * 1e6:.4f}")
-    print(f"early_delay_us = {min(wake.delay for wake in cases('early')) * 1e6:.4f}")
+    print(f"error_lsb = {max(abs(wake.first - wake.settled) for wake in rows.values())}")
+    print(f"early_error_lsb = {max(abs(wake.first - wake.settled) for wake in early.values())}")
+    print(f"delay_us = {max(wake.delay for wake in rows.values()) * 1e6:.4f}")
+    print(f"early_delay_us = {min(wake.delay for wake in early.values()) * 1e6:.4f}")
     print(f"reset_faults = {faults}")
     return 1 if faults else 0
 
