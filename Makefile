@@ -4,6 +4,8 @@ CONFIG := signoff/giebel_sar.toml
 CORNERS := typ slow fast
 
 include rtl/rtl.mk
+include rtl/logic.mk
+include layout/layout.mk
 
 .PHONY: all setup typ corners dac wake model linearity datasheet test pytest signoff pending cdac cdac-check clean
 
@@ -24,9 +26,6 @@ wake: cosim cdac-check
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) wake --corner $$corner --samples 0 || exit 1; done
 
 # NOT BUILT YET
-dac:
-	@echo "make dac: the DAC array layout script is not built yet" >&2; exit 1
-
 model:
 	@echo "make model: the converter model is not built yet" >&2; exit 1
 

@@ -19,9 +19,7 @@ ibias vbp 0 pwl(0 1u {tpd} 1u {tpd+1n} 0)
 
 * POWER-DOWN CONTROL
 ven ensource 0 pwl(0 {vdd} {tpd} {vdd} {tpd+0.5n} 0)
-venb enbsource 0 pwl(0 0 {tpd} 0 {tpd+0.5n} {vdd})
 ren ensource en 100
-renb enbsource enb 100
 
 * CLOCK
 * 69 pulses, then held low for power-down
@@ -49,7 +47,7 @@ ctopp inp 0 5.5p
 ctopn inn 0 5.5p
 
 * DEVICE UNDER TEST
-xpre inp inn prep pren vbp en enb vdd 0 sar_preamp
+xpre inp inn prep pren vbp en vdd 0 sar_preamp
 xlatch prep pren clk comp vdd 0 sar_latch
 cload comp 0 15f
 

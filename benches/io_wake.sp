@@ -57,7 +57,7 @@ xlogic_dl0 dl0 pulse_source vddl 0 sg13g2_inv_1
 * DEVICE UNDER TEST
 xio clk pd clkg rst vddl trk_l tps_l drv_l cen_l settled_l ready_l valid_l
 + dl9 dl8 dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0
-+ trk trkb tps tpsb en enb clkc biasen biasenb fast fastb
++ trk trkb tps en enb clkc biasen biasenb fast fastb
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid ready
 + vdd_io 0 sar_io
 
@@ -66,7 +66,6 @@ xio clk pd clkg rst vddl trk_l tps_l drv_l cen_l settled_l ready_l valid_l
 cload_trk trk 0 255f
 cload_trkb trkb 0 139f
 cload_tps tps 0 16f
-cload_tpsb tpsb 0 5f
 cload_en en 0 60f
 cload_enb enb 0 60f
 cload_clkc clkc 0 50f
@@ -140,7 +139,7 @@ cload_logic vddl 0 360f
 .tran 0.5n {t_end}
 
 .control
-save vio#branch vddl xio.det rst pd clkg sync0 sync1 trk trkb tps tpsb en enb clkc biasen biasenb fast fastb
+save vio#branch vddl xio.det rst pd clkg sync0 sync1 trk trkb tps en enb clkc biasen biasenb fast fastb
 + dout0 dout9 valid ready
 run
 
@@ -171,14 +170,13 @@ meas tran m.dout9_max max v(dout9) from=$&from to=$&to
 meas tran m.valid_max max v(valid) from=$&from to=$&to
 meas tran m.ready_max max v(ready) from=$&from to=$&to
 meas tran m.trkb_min min v(trkb) from=$&from to=$&to
-meas tran m.tpsb_min min v(tpsb) from=$&from to=$&to
 meas tran m.enb_min min v(enb) from=$&from to=$&to
 meas tran m.biasenb_min min v(biasenb) from=$&from to=$&to
 meas tran m.fastb_min min v(fastb) from=$&from to=$&to
 meas tran m.rst_min min v(rst) from=$&from to=$&to
 meas tran m.vddl_max max v(vddl) from=$&from to=$&to
 let low_worst = max(max(max(max(m.trk_max, m.tps_max), max(m.en_max, m.clkc_max)), max(max(m.clkg_max, m.fast_max), max(m.biasen_max, m.dout0_max))), max(max(m.dout9_max, m.valid_max), m.ready_max))
-let high_worst = vdd - min(min(min(m.trkb_min, m.tpsb_min), min(m.enb_min, m.biasenb_min)), min(m.fastb_min, m.rst_min))
+let high_worst = vdd - min(min(m.trkb_min, min(m.enb_min, m.biasenb_min)), min(m.fastb_min, m.rst_min))
 let iso_error_mv = 1000*max(low_worst, high_worst)
 let vddl_pd_mv = 1000*m.vddl_max
 echo "iso_error_mv = $&iso_error_mv"
@@ -241,8 +239,6 @@ meas tran m.trkb_r trig v(trkb) val=$&low rise=1 td=$&t_check targ v(trkb) val=$
 meas tran m.trkb_f trig v(trkb) val=$&high fall=1 td=$&t_check targ v(trkb) val=$&low fall=1 td=$&t_check
 meas tran m.tps_r trig v(tps) val=$&low rise=1 td=$&t_check targ v(tps) val=$&high rise=1 td=$&t_check
 meas tran m.tps_f trig v(tps) val=$&high fall=1 td=$&t_check targ v(tps) val=$&low fall=1 td=$&t_check
-meas tran m.tpsb_r trig v(tpsb) val=$&low rise=1 td=$&t_check targ v(tpsb) val=$&high rise=1 td=$&t_check
-meas tran m.tpsb_f trig v(tpsb) val=$&high fall=1 td=$&t_check targ v(tpsb) val=$&low fall=1 td=$&t_check
 meas tran m.en_r trig v(en) val=$&low rise=1 td=$&t_check targ v(en) val=$&high rise=1 td=$&t_check
 meas tran m.en_f trig v(en) val=$&high fall=1 td=$&t_check targ v(en) val=$&low fall=1 td=$&t_check
 meas tran m.enb_r trig v(enb) val=$&low rise=1 td=$&t_check targ v(enb) val=$&high rise=1 td=$&t_check
@@ -267,7 +263,6 @@ meas tran m.rst_f trig v(rst) val=$&high fall=1 td=$&t_release targ v(rst) val=$
 let trk_edge_ns = 1e9*max(m.trk_r, m.trk_f)
 let trkb_edge_ns = 1e9*max(m.trkb_r, m.trkb_f)
 let tps_edge_ns = 1e9*max(m.tps_r, m.tps_f)
-let tpsb_edge_ns = 1e9*max(m.tpsb_r, m.tpsb_f)
 let en_edge_ns = 1e9*max(m.en_r, m.en_f)
 let enb_edge_ns = 1e9*max(m.enb_r, m.enb_f)
 let clkc_edge_ns = 1e9*max(m.clkc_r, m.clkc_f)
@@ -279,11 +274,10 @@ let valid_edge_ns = 1e9*max(m.valid_r, m.valid_f)
 let ready_edge_ns = 1e9*max(m.ready_r, m.ready_f)
 let bias_edge_ns = 1e9*max(m.biasen_r, m.biasenb_f)
 let rst_edge_ns = 1e9*m.rst_f
-let edge_max_ns = max(max(max(max(trk_edge_ns, trkb_edge_ns), max(tps_edge_ns, tpsb_edge_ns)), max(max(en_edge_ns, enb_edge_ns), max(clkc_edge_ns, clkg_edge_ns))), max(max(max(fast_edge_ns, fastb_edge_ns), max(dout_edge_ns, valid_edge_ns)), ready_edge_ns))
+let edge_max_ns = max(max(max(max(trk_edge_ns, trkb_edge_ns), tps_edge_ns), max(max(en_edge_ns, enb_edge_ns), max(clkc_edge_ns, clkg_edge_ns))), max(max(max(fast_edge_ns, fastb_edge_ns), max(dout_edge_ns, valid_edge_ns)), ready_edge_ns))
 echo "trk_edge_ns = $&trk_edge_ns"
 echo "trkb_edge_ns = $&trkb_edge_ns"
 echo "tps_edge_ns = $&tps_edge_ns"
-echo "tpsb_edge_ns = $&tpsb_edge_ns"
 echo "en_edge_ns = $&en_edge_ns"
 echo "enb_edge_ns = $&enb_edge_ns"
 echo "clkc_edge_ns = $&clkc_edge_ns"

@@ -1,4 +1,5 @@
 logic smoke test of sar_ctrl_cosim
+* No configuration or make target runs this deck yet. It is kept for the logic's self-checking testbench.
 .include $ROOT/circuits/sar_ctrl_cosim.spice
 
 .param tclk={1/2.8meg}

@@ -18,11 +18,11 @@ vinn vinn 0 {0.45-wake_vdiff/2}
 
 .control
 save pd xdut.rst valid ready xdut.tps dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
-+ xdut.trk xdut.trkb xdut.tpsb xdut.en xdut.enb xdut.clkc xdut.fast
++ xdut.trk xdut.trkb xdut.en xdut.enb xdut.clkc xdut.fast
 run
 set wr_singlescale=0
 wrdata wake.txt v(pd) v(xdut.rst) v(valid) v(ready) v(xdut.tps) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
-+ v(dout6) v(dout7) v(dout8) v(dout9) v(xdut.trk) v(xdut.trkb) v(xdut.tpsb) v(xdut.en) v(xdut.enb)
++ v(dout6) v(dout7) v(dout8) v(dout9) v(xdut.trk) v(xdut.trkb) v(xdut.en) v(xdut.enb)
 + v(xdut.clkc) v(xdut.fast)
 .endc
 .end

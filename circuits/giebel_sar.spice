@@ -8,13 +8,13 @@ xctrl clkg rst comp trk_l tps_l drv_l cen_l settled_l ready_l valid_l
 
 xio clk pd clkg rst vddl trk_l tps_l drv_l cen_l settled_l ready_l valid_l
 + dl9 dl8 dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0
-+ trk trkb tps tpsb en enb clkc biasen biasenb fast fastb
++ trk trkb tps en enb clkc biasen biasenb fast fastb
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid ready
 + vdd vss sar_io
 
 * SAMPLING, DAC AND DRIVERS
 xsample inp inn topp topn vcm bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt
-+ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt trk trkb tps tpsb vdd vss sar_sample
++ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt trk trkb tps vdd vss sar_sample
 
 xcdac topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt vss sar_cdac
@@ -25,7 +25,7 @@ xdriver d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 en enb
 
 * COMPARATOR AND BIAS
 * comp is high when the N-side top plate is above the P side, that is when the input exceeds the trial
-xpreamp topn topp prep pren vbp biasen biasenb vdd vss sar_preamp
+xpreamp topn topp prep pren vbp biasen vdd vss sar_preamp
 xlatch prep pren clkc comp vdd vss sar_latch
 xbias ibias vbp vcm biasen biasenb fast fastb vref vdd vss sar_bias
 

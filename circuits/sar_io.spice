@@ -48,7 +48,7 @@ xinv outb out vdd vss sar_io_inv wp={wp} lp=0.35u wn={wn}
 .subckt sar_io clk_pin pd_pin clkg rst vddl
 + trk_l tps_l drv_l cen_l settled_l ready_l valid_l
 + dl9 dl8 dl7 dl6 dl5 dl4 dl3 dl2 dl1 dl0
-+ trk trkb tps tpsb en enb clkc biasen biasenb fast fastb
++ trk trkb tps en enb clkc biasen biasenb fast fastb
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid ready
 + vdd vss
 
@@ -94,7 +94,6 @@ xrst vddok pdb rst vdd vss sar_io_nand wp=0.5u wn=0.4u $ 20 fF of logic reset in
 xitrk trk_l pdb trk vdd vss sar_io_iso wp=6.5u wn=2u wnand=1u $ 255 fF of sampling gates in 0.9 ns at ss
 xitrkb trk trkb vdd vss sar_io_inv_stack wp=2u wn=1.6u $ 139 fF in 0.85 ns
 xitps tps_l pdb tps vdd vss sar_io_iso wp=0.6u $ 16 fF
-xitpsb tps tpsb vdd vss sar_io_inv_stack $ a few fF
 xidrv drv_l pdb en vdd vss sar_io_iso wp=2u wn=0.6u wnand=0.5u $ 60 fF of leg enables and wire in 0.85 ns
 xidrvb en enb vdd vss sar_io_inv_stack wp=1u wn=1.2u $ 60 fF
 xicen cen_l clkg clkc vdd vss sar_io_iso wp=1.5u wn=0.6u $ up to 50 fF of StrongARM clock in 0.75 ns

@@ -1,4 +1,4 @@
-.subckt sar_preamp inp inn outp outn vbp en enb vdd vss
+.subckt sar_preamp inp inn outp outn vbp en vdd vss
 
 * TAIL
 * four copies of the bias diode's unit for 4 uA, 0.20 V across them at ss, 1.08 V, -40 C

@@ -1,4 +1,4 @@
-.subckt sar_sample inp inn topp topn vcm bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt trk trkb tps tpsb vdd vss
+.subckt sar_sample inp inn topp topn vcm bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt trk trkb tps vdd vss
 
 * Gate widths follow each bit line's load (its units plus 20 fF of wire), so every line settles
 * with the same time constant. The NMOS use L = 0.4 um, whose lower threshold (reverse short-channel
@@ -58,7 +58,7 @@ xpnt bnt trkb inn vdd sg13_lv_pmos w=0.37u l=0.15u as=0.1258p ad=0.1258p ps=1.42
 * TOP-PLATE SWITCHES
 * Three minimum-length NMOS in series leak less at ff, 125 C than one device of the same
 * resistance, and a longer L would leak more. A PMOS half would barely conduct at VCM at ss and
-* would add n-well leakage to the top plate, so tpsb is left unconnected. Both top plates sit at
+* would add n-well leakage to the top plate, so the switches have no complement. Both top plates sit at
 * VCM when the switches open, so their charge injection is common mode and needs no dummies.
 xtp1 vcm tps topp_stack1 vss sg13_lv_nmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u $ 19 kOhm for the stack at ss, 100 ns on 5.5 pF
 xtp2 topp_stack1 tps topp_stack2 vss sg13_lv_nmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u $ 19 kOhm for the stack at ss, 100 ns on 5.5 pF

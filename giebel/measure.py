@@ -121,7 +121,8 @@ def worst_error(pairs):
 
 
 CODES_COLUMNS = ["valid", "tps", "vinp", "vinn", *[f"dout{bit}" for bit in range(BITS)]]
-FIXED_CODES = (8, 137, 301, 511, 512, 722, 886, 1015)
+# conversion order of benches/codes.sp: each input follows a step of 375 LSB or more
+FIXED_CODES = (8, 1015, 511, 886, 301, 722, 137, 512)
 
 
 def codes_figures(path, vdd, vref, period, expected=FIXED_CODES):
@@ -188,9 +189,9 @@ def power_figures(path, vdd, vref, start, stop):
 
 
 WAKE_LOW = ["ready", "valid", *[f"dout{bit}" for bit in range(BITS)], "trk", "tps", "en", "clkc", "fast"]
-WAKE_HIGH = ["trkb", "tpsb", "enb"]
+WAKE_HIGH = ["trkb", "enb"]
 WAKE_COLUMNS = ["pd", "rst", "valid", "ready", "tps", *[f"dout{bit}" for bit in range(BITS)],
-                "trk", "trkb", "tpsb", "en", "enb", "clkc", "fast"]
+                "trk", "trkb", "en", "enb", "clkc", "fast"]
 
 
 def reset_violations(table, vdd, start, stop):

@@ -69,7 +69,8 @@ def fixed_inputs():
 
 
 def test_codes_known_answer(tmp_path):
-    codes = [8, 139, 301, 510, 512, 722, 883, 1015]
+    shown = {8: 8, 137: 139, 301: 301, 511: 510, 512: 512, 722: 722, 886: 883, 1015: 1015}
+    codes = [shown[code] for code in measure.FIXED_CODES]
     table = synthetic_table(tmp_path / "codes.txt", codes, fixed_inputs())
     lines = measure.codes_figures(table, VDD, VREF, PERIOD)
     assert lines[-1] == "error_lsb = 3"

@@ -1,0 +1,1 @@
+# LOGIC AS KIT CELLS
