@@ -17,7 +17,7 @@ voffsetn bitsn inn 1m
 xon inp inn vcm vcm vcm
 + bitsp bitsp bitsp bitsp bitsp bitsp bitsp bitsp bitsp bitsp bitsp
 + bitsn bitsn bitsn bitsn bitsn bitsn bitsn bitsn bitsn bitsn bitsn
-+ high 0 0 high vdd 0 sar_sample
++ high 0 0 vdd 0 sar_sample
 
 * TIME CONSTANT OF EACH BIT LINE
 * P side only, each bit line through its own 1 mV source. Loads are the units at 5.15 fF plus
@@ -37,7 +37,7 @@ vbitt bitt bitsin 1m
 xbits bitsin bitsin vcm vcm vcm
 + bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 bitt
 + bitsin bitsin bitsin bitsin bitsin bitsin bitsin bitsin bitsin bitsin bitsin
-+ high 0 0 high vdd 0 sar_sample
++ high 0 0 vdd 0 sar_sample
 
 * ON-RESISTANCE OF THE TOP-PLATE SWITCHES
 vtopp topp vcm 1m
@@ -45,7 +45,7 @@ vtopn topn vcm 1m
 xtop vcm vcm topp topn vcm
 + vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
 + vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
-+ 0 high high 0 vdd 0 sar_sample
++ 0 high high vdd 0 sar_sample
 
 * OFF STATE
 * The P side holds its bit lines at 0.9 V over an input at 0 V and the N side the reverse.
@@ -65,7 +65,7 @@ vleaktopn platehigh offtopn 0
 xoff offinp offinn offtopp offtopn vcm
 + bitshigh bitshigh bitshigh bitshigh bitshigh bitshigh bitshigh bitshigh bitshigh bitshigh bitshigh
 + bitslow bitslow bitslow bitslow bitslow bitslow bitslow bitslow bitslow bitslow bitslow
-+ 0 high 0 high vdd 0 sar_sample
++ 0 high 0 vdd 0 sar_sample
 
 * CONTROL LOAD
 * Gates turn on at 20 ns. Inputs at 0 V give the largest NMOS channel charge on trk, and
@@ -80,11 +80,11 @@ rcaphigh sourcehigh caphighin 1k
 xcaplow caplowin caplowin vcm vcm vcm
 + caplowin caplowin caplowin caplowin caplowin caplowin caplowin caplowin caplowin caplowin caplowin
 + caplowin caplowin caplowin caplowin caplowin caplowin caplowin caplowin caplowin caplowin caplowin
-+ trklow trkblow tpslow high vdd 0 sar_sample
++ trklow trkblow tpslow vdd 0 sar_sample
 xcaphigh caphighin caphighin vcm vcm vcm
 + caphighin caphighin caphighin caphighin caphighin caphighin caphighin caphighin caphighin caphighin caphighin
 + caphighin caphighin caphighin caphighin caphighin caphighin caphighin caphighin caphighin caphighin caphighin
-+ trkhigh trkbhigh 0 high vdd 0 sar_sample
++ trkhigh trkbhigh 0 vdd 0 sar_sample
 
 .option method=gear reltol=1e-4
 
