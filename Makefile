@@ -7,7 +7,7 @@ include rtl/rtl.mk
 include rtl/logic.mk
 include layout/layout.mk
 
-.PHONY: all setup typ corners dac wake model linearity datasheet test pytest signoff pending cdac cdac-check clean
+.PHONY: all setup typ corners wake crossings model linearity datasheet test pytest signoff pending cdac cdac-check clean
 
 all: cosim
 
@@ -15,15 +15,33 @@ setup:
 	bash .ci/setup
 
 # CONVERTER ON TRANSISTORS
-typ: cosim cdac-check
+typ: cosim dac-layout
 	$(SIGNOFF) sim $(CONFIG) codes --corner typ --samples 0
 
-corners: cosim cdac-check
+corners: cosim dac-layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) codes --corner $$corner --samples 0 || exit 1; done
 	$(SIGNOFF) sim $(CONFIG) codes --corner typ --samples 8
 
-wake: cosim cdac-check
+wake: cosim dac-layout
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) wake --corner $$corner --samples 0 || exit 1; done
+
+# CROSSINGS OUTSIDE THE LOCKED CORNERS
+# Each block's shortest bench at every crossing, and the whole converter where
+# top-plate leakage is highest and headroom least. Recorded, never run by CI.
+CROSSINGS := fast_low slow_bcs fast_wcs
+CROSSINGS_DIR := build/crossings
+JOBS ?= 8
+
+crossings: cosim dac-layout
+	mkdir -p $(CROSSINGS_DIR)
+	for corner in $(CROSSINGS); do \
+	    $(SIGNOFF) sim crossings/giebel_sar.toml sample_ron step comparator io_wake --corner $$corner -j $(JOBS) \
+	        --out $(CROSSINGS_DIR)/blocks_$$corner 2>&1 | tee $(CROSSINGS_DIR)/blocks_$$corner.log; \
+	    $(SIGNOFF) sim crossings/sar_cdac.toml dac --corner $$corner --samples 0 -j $(JOBS) \
+	        --out $(CROSSINGS_DIR)/dac_$$corner 2>&1 | tee $(CROSSINGS_DIR)/dac_$$corner.log; \
+	done
+	$(SIGNOFF) sim crossings/giebel_sar.toml codes wake --corner fast_low -j $(JOBS) \
+	    --out $(CROSSINGS_DIR)/whole_fast_low 2>&1 | tee $(CROSSINGS_DIR)/whole_fast_low.log
 
 # NOT BUILT YET
 model:
@@ -48,7 +66,7 @@ cdac-check:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim cdac-check
+signoff: cosim logic dac-layout
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || exit 1; \

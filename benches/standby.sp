@@ -1,5 +1,7 @@
-giebel-sar standby: power-down current with CLK running
-.include $ROOT/benches/fixture.spice
+giebel-sar standby: power-down current with CLK running, logic on kit cells
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/build/logic/sar_ctrl.spice
+.include $ROOT/benches/fixture_chip.spice
 
 * INPUT CASE
 * an input at 0 V with its bit lines left at VREF is the worst leakage path

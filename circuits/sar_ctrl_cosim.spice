@@ -27,3 +27,12 @@ aoutputs
 .model sar_ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
 
 .ends
+
+* SUPPLIED VIEW
+* Same name and ports as the gate netlist that rtl/logic.mk writes, so that a deck picks its view by include.
+* d_cosim draws no current, so vddl and vss stay unconnected here.
+.subckt sar_ctrl clk rst comp trk tps drv cen settled ready valid
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vddl vss
+xcosim clk rst comp trk tps drv cen settled ready valid
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 sar_ctrl_cosim
+.ends sar_ctrl

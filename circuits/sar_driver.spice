@@ -41,11 +41,13 @@ xin1 gp1 gn1 vddl vss sar_driver_inv
 xin0 gp0 gn0 vddl vss sar_driver_inv
 
 * P SIDE LEGS
-* 2 kOhm stacked at ss for the 2.6 pF MSB, scaled by weight down to minimum devices
-xlp9 gp9 bp9 en enb vref vss sar_driver_leg wp=4u wn=1.5u
-xlp8 gp8 bp8 en enb vref vss sar_driver_leg wp=2u wn=0.75u
-xlp7 gp7 bp7 en enb vref vss sar_driver_leg wp=1u wn=0.4u
-xlp6 gp6 bp6 en enb vref vss sar_driver_leg wp=0.5u wn=0.2u
+* Three times what settling needs (2 kOhm stacked at ss for the MSB), because the off input
+* gates leak about 0.7 uA into bp9 at ff, 125 C, and the drop across the leg shrinks the DAC
+* against the sampled input. Scaled by weight down to minimum devices.
+xlp9 gp9 bp9 en enb vref vss sar_driver_leg wp=12u wn=4.5u
+xlp8 gp8 bp8 en enb vref vss sar_driver_leg wp=6u wn=2.25u
+xlp7 gp7 bp7 en enb vref vss sar_driver_leg wp=3u wn=1.2u
+xlp6 gp6 bp6 en enb vref vss sar_driver_leg wp=1.5u wn=0.6u
 xlp5 gp5 bp5 en enb vref vss sar_driver_leg
 xlp4 gp4 bp4 en enb vref vss sar_driver_leg
 xlp3 gp3 bp3 en enb vref vss sar_driver_leg
@@ -56,10 +58,10 @@ xlp0 gp0 bp0 en enb vref vss sar_driver_leg
 xlpt vddl bpt en enb vref vss sar_driver_leg
 
 * N SIDE LEGS
-xln9 gn9 bn9 en enb vref vss sar_driver_leg wp=4u wn=1.5u
-xln8 gn8 bn8 en enb vref vss sar_driver_leg wp=2u wn=0.75u
-xln7 gn7 bn7 en enb vref vss sar_driver_leg wp=1u wn=0.4u
-xln6 gn6 bn6 en enb vref vss sar_driver_leg wp=0.5u wn=0.2u
+xln9 gn9 bn9 en enb vref vss sar_driver_leg wp=12u wn=4.5u
+xln8 gn8 bn8 en enb vref vss sar_driver_leg wp=6u wn=2.25u
+xln7 gn7 bn7 en enb vref vss sar_driver_leg wp=3u wn=1.2u
+xln6 gn6 bn6 en enb vref vss sar_driver_leg wp=1.5u wn=0.6u
 xln5 gn5 bn5 en enb vref vss sar_driver_leg
 xln4 gn4 bn4 en enb vref vss sar_driver_leg
 xln3 gn3 bn3 en enb vref vss sar_driver_leg

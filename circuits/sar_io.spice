@@ -94,8 +94,8 @@ xrst vddok pdb rst vdd vss sar_io_nand wp=0.5u wn=0.4u $ 20 fF of logic reset in
 xitrk trk_l pdb trk vdd vss sar_io_iso wp=6.5u wn=2u wnand=1u $ 255 fF of sampling gates in 0.9 ns at ss
 xitrkb trk trkb vdd vss sar_io_inv_stack wp=2u wn=1.6u $ 139 fF in 0.85 ns
 xitps tps_l pdb tps vdd vss sar_io_iso wp=0.6u $ 16 fF
-xidrv drv_l pdb en vdd vss sar_io_iso wp=2u wn=0.6u wnand=0.5u $ 60 fF of leg enables and wire in 0.85 ns
-xidrvb en enb vdd vss sar_io_inv_stack wp=1u wn=1.2u $ 60 fF
+xidrv drv_l pdb en vdd vss sar_io_iso wp=2u wn=0.6u wnand=0.5u $ every leg enable of sar_driver, 1.05 ns edge at slow
+xidrvb en enb vdd vss sar_io_inv_stack wp=1u wn=1.2u $ 1.16 ns edge at slow
 xicen cen_l clkg clkc vdd vss sar_io_iso wp=1.5u wn=0.6u $ up to 50 fF of StrongARM clock in 0.75 ns
 xbias1 pdb biasenb vdd vss sar_io_inv_stack $ 10 fF of bias switches, timing relaxed
 xbias2 biasenb biasen vdd vss sar_io_inv lp=0.35u

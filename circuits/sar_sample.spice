@@ -56,16 +56,17 @@ xnnt bnt trk inn vss sg13_lv_nmos w=0.38u l=0.4u as=0.1292p ad=0.1292p ps=1.44u 
 xpnt bnt trkb inn vdd sg13_lv_pmos w=0.37u l=0.15u as=0.1258p ad=0.1258p ps=1.42u pd=1.42u $ 1 unit, x1.5 for narrow width
 
 * TOP-PLATE SWITCHES
-* Three minimum-length NMOS in series leak less at ff, 125 C than one device of the same
-* resistance, and a longer L would leak more. A PMOS half would barely conduct at VCM at ss and
-* would add n-well leakage to the top plate, so the switches have no complement. Both top plates sit at
-* VCM when the switches open, so their charge injection is common mode and needs no dummies.
-xtp1 vcm tps topp_stack1 vss sg13_lv_nmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u $ 19 kOhm for the stack at ss, 100 ns on 5.5 pF
-xtp2 topp_stack1 tps topp_stack2 vss sg13_lv_nmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u $ 19 kOhm for the stack at ss, 100 ns on 5.5 pF
-xtp3 topp_stack2 tps topp vss sg13_lv_nmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u $ 19 kOhm for the stack at ss, 100 ns on 5.5 pF
+* At ss, 1.08 V, -40 C the switches have only 0.63 V of gate-source voltage at VCM, close to their
+* threshold, so their width is set by the top plates' return to VCM after a full-scale step within
+* the 2.5T track. Two devices in series leak only about a tenth more at ff, 125 C than three of the
+* same resistance, for less than half the gate load on tps. A longer L would leak more. A PMOS half
+* would barely conduct at VCM at ss and would add n-well leakage to the top plate, so the switches
+* have no complement. Both top plates sit at VCM when the switches open, so their charge injection
+* is common mode and needs no dummies.
+xtp1 vcm tps topp_stack vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 10.8 kOhm for the stack at ss
+xtp2 topp_stack tps topp vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
-xtn1 vcm tps topn_stack1 vss sg13_lv_nmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u $ 19 kOhm for the stack at ss, 100 ns on 5.5 pF
-xtn2 topn_stack1 tps topn_stack2 vss sg13_lv_nmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u $ 19 kOhm for the stack at ss, 100 ns on 5.5 pF
-xtn3 topn_stack2 tps topn vss sg13_lv_nmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u $ 19 kOhm for the stack at ss, 100 ns on 5.5 pF
+xtn1 vcm tps topn_stack vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 10.8 kOhm for the stack at ss
+xtn2 topn_stack tps topn vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 .ends

@@ -5,7 +5,10 @@ The plan was reviewed before any design work, and a second set of cases was
 worked from the plan and the specification later. Each row below is a fault
 that held for the plan, with its failing case, how the design answers it and
 what shows it. A run named here is schematic unless it says otherwise.
-Rows 12 on were found in simulation while the first cut was built.
+Rows 12 to 14 were found in simulation while the first cut was built. Rows R1
+to R7 come from a review of the first circuit, which read every file and ran
+two conversions with their inner nodes saved at the slow and fast corners, and
+from a reading of the plan for the remaining work.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +28,8 @@ Rows 12 on were found in simulation while the first cut was built.
        header with a clamp. sar_io stays on with gates only and blocks CLK
        at its input. Every bias branch and the VCM divider have series
        switches, and IBIAS is blocked.
-     - standby bench at the fast corner. Until the logic runs as its
-       synthesised netlist the bench prints the analog part only, and the
-       standby row stays pending.
+     - standby bench at the fast corner, with the logic as its
+       synthesised netlist on the kit's cells behind the header.
    * - 2
      - Reset in d_cosim: with PD high from time zero Verilator sees no
        reset edge, and ngspice's stock Verilator shim frees its context
@@ -61,8 +63,8 @@ Rows 12 on were found in simulation while the first cut was built.
      - major
      - The MSB fault goes into the shared placement map; the layout miswire
        takes a unit of bit 6 or lower.
-     - the two fault entries, which come with the model and the layout.
-       Both are on the pending list.
+     - the layout fault's entry in signoff/sar_cdac.toml, caught by lvs.
+       The MSB fault comes with the model and is on the pending list.
    * - 6
      - Top-plate switch leakage with 0.42 V across it at ff, 125 C was
        missing from the error budget.
@@ -140,3 +142,61 @@ Rows 12 on were found in simulation while the first cut was built.
      - major
      - Isolation inverters after the StrongARM outputs and a NOR SR latch.
      - comparator bench, which counts wrong decisions over eight checks.
+   * - R1
+     - Top-plate memory at the slow corner: the top plates reset through
+       three stacked NMOS with about 160 ns, so a full-scale step left
+       1.26 LSB on them when the switches opened, and the codes bench hid
+       it by converting its inputs in rising order.
+     - major
+     - Two stacked NMOS of 2.5 um in place of three of 2.2 um (84 ns at
+       slow, less gate load on tps). The codes bench converts its eight
+       inputs so that each follows a step of at least 375 LSB. That order
+       showed code 8 reading 7 at fast from the input gates' leakage
+       across the driver legs, so the legs of bits 9 to 6 are three times
+       wider (doc/design_notes.md).
+     - step bench at every corner (residue 0.011 LSB at slow on the
+       extracted array), and the codes bench in the new order at every
+       corner and over the mismatch samples in CI.
+     - The specification asks for LU.b and the spacing beside wide lines on
+       Metal1 to Metal5 and TopMetal2 to be measured by a script of the
+       project's own as well, and none existed.
+     - minor
+     - ``layout/measure_rules.py`` reads the rule values from the kit's
+       rule deck settings and prints the worst distance of each rule on a
+       layout beside its value. signoff's DRC stays the judge.
+     - ``tests/test_measure_rules.py`` on layouts with known distances, and
+       its figures on the drawn array from ``make dac``.
+   * - R3
+     - ``benches/logic_smoke.sp`` was run by nothing and printed names that
+       signoff does not read.
+     - minor
+     - Kept for the logic's self-checking bench, and its first lines say
+       that nothing runs it yet.
+     - reading.
+   * - R4
+     - ``tpsb`` in sar_sample and ``enb`` in sar_preamp were ports that
+       nothing inside the block used, and ``.ci/setup`` installed rsync,
+       which nothing used.
+     - minor
+     - Both ports and their drivers are removed, and rsync is no longer
+       installed.
+     - reading, and the comparator and io_wake benches at typ after the
+       change.
+   * - R5
+     - A bias power-down switch on the wrong phase cannot fail the
+       standby row, because every branch is cut twice.
+     - major
+     - The planted fault exchanges biasen and biasenb at the bias block's
+       instance, which leaves the VCM divider and the mirror on in
+       power-down.
+     - the fault's entry against standby_current (about 5.2 uA at fast
+       on a patched copy, against 500 nA).
+   * - R7
+     - The crossings named in the plan were not the specification's.
+     - major
+     - ``make crossings`` runs each block's shortest bench at ff, 1.08 V,
+       125 C, at ss with bcs passives and at ff with wcs passives, and the
+       codes and wake benches at ff, 1.08 V, 125 C (configurations in
+       ``crossings/``).
+     - the crossings run recorded in the README. Every bench worked and
+       the codes and wake met their limits there, so no row was added.

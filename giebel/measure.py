@@ -167,25 +167,62 @@ def standby_figures(tables, start, stop):
         time = table["time"]
         supply = -(average(time, table["ivdd"], start, stop) + average(time, table["ivref"], start, stop))
         ibias = average(time, table["iibias"], start, stop)
-        lines.append(f"analog_{name}_na = {supply * 1e9:.4g}")
+        lines.append(f"current_{name}_na = {supply * 1e9:.4g}")
         lines.append(f"ibias_{name}_na = {ibias * 1e9:.4g}")
         supplies.append(supply)
         ibiases.append(ibias)
-    lines.append(f"analog_na = {max(supplies) * 1e9:.4g}")
+    lines.append(f"current_na = {max(supplies) * 1e9:.4g}")
     lines.append(f"ibias_na = {max(ibiases) * 1e9:.4g}")
     return lines
 
 
-def power_figures(path, vdd, vref, start, stop):
-    table = read_table(path, SUPPLY_COLUMNS)
+POWER_COLUMNS = [*SUPPLY_COLUMNS, "valid", "tps", *[f"dout{bit}" for bit in range(BITS)]]
+FRAME_CYCLES = 14
+
+
+class Power:
+    """Supply and reference power over whole frames, and every code converted."""
+
+    def __init__(self, supply, reference, codes):
+        self.supply = supply
+        self.reference = reference
+        self.codes = codes
+
+
+def power_case(path, vdd, vref, period, frames):
+    """Power averaged over frames whole frames after the first, which follows the release.
+
+    A frame starts where the top-plate switch control rises. Every frame in
+    the window must last 14 periods to within 1%.
+    """
+    table = read_table(path, POWER_COLUMNS)
     time = table["time"]
-    supply = -average(time, table["ivdd"], start, stop) * vdd
-    reference = -average(time, table["ivref"], start, stop) * vref
-    return [
-        f"analog_vdd_uw = {supply * 1e6:.4g}",
-        f"analog_vref_uw = {reference * 1e6:.4g}",
-        f"analog_uw = {(supply + reference) * 1e6:.4g}",
+    starts = crossings(time, table["tps"], vdd / 2, rising=True)
+    if len(starts) < frames + 2:
+        raise MeasurementError(f"{len(starts)} frame starts found, {frames + 2} needed")
+    window = starts[1:frames + 2]
+    for begin, end in zip(window, window[1:]):
+        if abs(end - begin - FRAME_CYCLES * period) > 0.01 * FRAME_CYCLES * period:
+            raise MeasurementError(f"frame from {begin:.4g} s lasts {(end - begin) / period:.2f} periods, not {FRAME_CYCLES}")
+    supply = -average(time, table["ivdd"], window[0], window[-1]) * vdd
+    reference = -average(time, table["ivref"], window[0], window[-1]) * vref
+    return Power(supply, reference, [code for _, code in conversions(table, vdd, period)])
+
+
+def power_figures(gates, cosim):
+    """Figures of the gate view, once the d_cosim view has converted the same codes."""
+    if not gates.codes:
+        raise MeasurementError("no conversion to compare")
+    if gates.codes != cosim.codes:
+        raise MeasurementError(f"codes differ: kit cells {gates.codes}, d_cosim {cosim.codes}")
+    lines = [f"code_{number} = {code}" for number, code in enumerate(gates.codes)]
+    lines += [
+        f"vdd_uw = {gates.supply * 1e6:.4g}",
+        f"vref_uw = {gates.reference * 1e6:.4g}",
+        f"total_uw = {(gates.supply + gates.reference) * 1e6:.4g}",
+        f"analog_uw = {(cosim.supply + cosim.reference) * 1e6:.4g}",
     ]
+    return lines
 
 
 WAKE_LOW = ["ready", "valid", *[f"dout{bit}" for bit in range(BITS)], "trk", "tps", "en", "clkc", "fast"]
@@ -244,12 +281,11 @@ def wake_case(path, vdd, period, settle=50e-9):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="giebel.measure")
-    parser.add_argument("bench", choices=["codes", "power"])
+    parser.add_argument("bench", choices=["codes"])
     parser.add_argument("--table", default=None)
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--vref", type=float, default=None)
     parser.add_argument("--period", type=float, default=1 / 2.8e6)
-    parser.add_argument("--window", nargs=2, type=float, metavar=("START", "STOP"))
     args = parser.parse_args(argv)
 
     directory = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -257,12 +293,7 @@ def main(argv=None):
     vref = args.vref if args.vref is not None else float(os.environ.get("SIGNOFF_VREF", "0.9"))
     table = Path(args.table) if args.table else directory / f"{args.bench}.txt"
     try:
-        if args.bench == "codes":
-            lines = codes_figures(table, vdd, vref, args.period)
-        elif args.window is None:
-            raise MeasurementError("the averaging window is missing")
-        else:
-            lines = power_figures(table, vdd, vref, *args.window)
+        lines = codes_figures(table, vdd, vref, args.period)
     except (MeasurementError, KeyError, ValueError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-"""Standby bench: power-down current with each input at either end of its range."""
+"""Standby bench: power-down current with each input at either end of its range, logic on kit cells."""
 
 import sys
 

@@ -103,8 +103,10 @@ def worst_wide_space(shapes, width, run, search, dbu):
     wide = shapes.sized(-half).sized(half)
     if wide.is_empty():
         return None
+    # Unshielded, because the wide lines are also in shapes and would otherwise shield
+    # every space between two wide lines.
     pairs = shapes.separation_check(
-        wide, round(search / dbu), False, db.Region.Euclidian, None, round(run / dbu) + 1, None
+        wide, round(search / dbu), False, db.Region.Euclidian, None, round(run / dbu) + 1, None, False
     )
     distances = [pair.distance() * dbu for pair in pairs.each() if pair.distance() > 0]
     return min(distances) if distances else math.inf

@@ -54,6 +54,13 @@ def test_space_beside_very_wide_line(tmp_path):
     assert worst(lines["M4.e"]) == pytest.approx(0.5, abs=0.002)
 
 
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_space_between_two_wide_lines(tmp_path, order):
+    lines = [(METAL3, (0.0, 0.0, 2.0, 20.0)), (METAL3, (2.3, 0.0, 4.3, 20.0))]
+    report_lines = report(write_layout(tmp_path / "a.gds", [lines[index] for index in order]))
+    assert worst(report_lines["M3.e"]) == pytest.approx(0.30, abs=0.002)
+
+
 def test_narrow_lines_alone_give_no_figure(tmp_path):
     boxes = [(METAL3, (0.0, 0.0, 0.3, 20.0)), (METAL3, (0.5, 0.0, 0.8, 20.0))]
     assert "none (no line wider" in report(write_layout(tmp_path / "a.gds", boxes))["M3.e"]

@@ -13,27 +13,72 @@ The inputs are sampled on the bottom plates of a binary-weighted differential ca
 
 ## Results
 
-Every figure is from a transistor-level simulation of the schematic, with estimated wire loads and the SAR logic in d_cosim; nothing is extracted yet. The whole-circuit figures come from one `signoff run signoff/giebel_sar.toml` (benches codes, wake, standby and power; 13.4 minutes on 8 cores, 93 CPU minutes), the block figures from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` and the block notes in doc/.
+The DAC array is drawn and every whole-circuit figure below simulates its extraction (capacitance only) with the other blocks as schematics, so these figures are labelled "extracted array". Block figures are schematic. The whole-circuit figures come from one `signoff run signoff/giebel_sar.toml` on this tree (33 minutes on 8 cores: 31.6 for the rows and 1.2 for the planted fault, with the power bench started last; its CPU time was not recorded), the array's from `signoff run signoff/sar_cdac.toml`, which ends SIGNOFF PASS, and the block figures from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` runs with the block notes in doc/.
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| worst code error, eight fixed inputs | 3 LSB | 0 | 0 | 0 | codes, schematic |
-| worst code error, 8 mismatch samples at typ | 3 LSB | 1 | | | codes, schematic |
-| wake error, track 1.00 us after release, codes 8 and 1015 | 2 LSB | 0 | 0 | 0 | wake, schematic |
-| release to first track, early phase | | 0.819 us | 0.884 us | 0.781 us | wake, schematic |
-| power-down current, analog part only | 500 nA, logic included | | | 139 nA | standby, schematic |
-| active power at 200 kS/s, analog part only | 100 uW, logic included | 10.4 uW | | | power, schematic |
+| worst code error, eight fixed inputs | 3 LSB | 0 | 0 | 0 | codes, extracted array |
+| worst code error, 8 mismatch samples at typ | 3 LSB | 1 | | | codes, extracted array |
+| wake error, track 1.00 us after release, codes 8 and 1015 | 2 LSB | 0 | 0 | 0 | wake, extracted array |
+| release to first track, early phase | | 0.819 us | 0.883 us | 0.782 us | wake, extracted array |
+| power-down current, supply and reference, logic on kit cells | 500 nA | | | 153.8 nA | standby, extracted array |
+| the same, stretch | 100 nA | | | 153.8 nA, unmet | standby, extracted array |
+| active power at 200 kS/s, logic on kit cells | 100 uW | 16.58 uW | | | power, extracted array |
+| worst DNL of the array's simulated bit weights | 0.75 LSB | 0.091 | 0.083 | 0.099 | dac, extracted |
+| the same, 8 mismatch samples at typ | 0.75 LSB | 0.254 | | | dac, extracted |
+| array area (sar_cdac.area_um2) | reported | 30914 um2 | | | lvs, extracted |
+| top-plate residue after a full-scale step, at sampling (project row top_plate_reset) | 0.1 LSB | 0.001 | 0.011 | 0.002 | step, extracted array |
 | side Ron variation over 0 to 0.9 V | 0.6 kOhm | 0.074 kOhm | 0.433 kOhm | 0.026 kOhm | sample_ron, schematic |
 | comparator noise, input referred | 0.35 mV rms | 0.14 mV rms | 0.12 mV rms | 0.16 mV rms | .noise estimate, schematic |
 
-The power-down and active figures leave out the logic, because d_cosim draws no current, so their rows stay open until the logic runs as its synthesised netlist. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. Every row not yet met is listed in `signoff/pending`.
+The standby bench takes the worse of two input cases (inputs at 0 and 0.9 V, and the reverse), which read the same. The IBIAS pin carries 7.1 nA beside it. The power bench converts three inputs with the logic on the kit's cells and again in d_cosim, and its figure counts only when both give the same codes (722, 137 and 886 here). The d_cosim run gives the analog part alone, 12.84 uW, so the logic and its clock take the other 3.7 uW. The bias-enable fault (tests/faults/bias_enable_swap.patch) reads 5191 nA in standby at fast and is caught. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. Every row not yet met is listed in `signoff/pending`.
+
+### Power-down current by block
+
+An ammeter run of the standby bench at the fast corner (a copy of the netlist with a 0 V source in each block's supply, build/work/logic/ammeter_fast_2, extracted array, 153.8 nA in all) splits it as below. The 100 nA stretch is not met. Three attempts on sar_io are recorded in doc/design_notes.md, and none is in the product.
+
+| block | nA |
+|---|---|
+| sar_io, always on | 81.6 |
+| sar_sample, off gates to the inputs | 25.9 |
+| sar_latch | 19.4 |
+| sar_driver, legs from VREF | 12.8 |
+| sar_preamp | 7.8 |
+| sar_bias, from VDD and VREF | 6.2 |
+| logic on VDDL | -1.0 (gate current returning through the clamp) |
+
+### Top-plate reset
+
+The first cut reset the top plates through three stacked NMOS, which left 1.26 LSB of difference after a full-scale step at the slow corner (step bench, schematic, time constant 162 ns). Two wider devices in the stack leave 0.011 LSB with the extracted array at slow (84 to 88 ns). The codes bench now converts its eight inputs so that each follows a step of at least 375 LSB (8, 1015, 511, 886, 301, 722, 137, 512, after a first conversion at 1015). doc/sample_notes.md has the comparison of switches, and doc/design_notes.md the driver legs that this order showed to be too weak at the fast corner.
+
+| step bench | slow | typ | fast |
+|---|---|---|---|
+| residue, first cut (schematic) | 1.26 LSB | 0.001 LSB | 0.001 LSB |
+| residue, present switch (extracted array) | 0.011 LSB | 0.001 LSB | 0.002 LSB |
+| time constant, present switch (extracted array) | 88 ns | 19 ns | 13 ns |
+| hold drift, present switch (extracted array) | 0.06 LSB | 0.06 LSB | 0.18 LSB |
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings outside the locked corners, with the configurations in crossings/: ff at 1.08 V and 125 C (fast_low), ss at 1.08 V and -40 C with bcs passives (slow_bcs), and ff at 1.32 V and 125 C with wcs passives (fast_wcs). It adds the codes and wake benches at fast_low, where top-plate leakage is highest and headroom least. CI never runs it. The recorded run (build/crossings, on this tree, extracted array) found no failure, so no row was added for it.
+
+| bench | fast_low | slow_bcs | fast_wcs |
+|---|---|---|---|
+| sample_ron, Ron variation | 0.059 kOhm | 0.433 kOhm | 0.026 kOhm |
+| step, residue and time constant | 0.004 LSB, 20 ns | 0.002 LSB, 78 ns | 0.002 LSB, 15 ns |
+| step, hold drift | 0.17 LSB | 0.06 LSB | 0.14 LSB |
+| comparator, wrong decisions and resolve time | 0, 2.09 ns | 0, 2.75 ns | 0, 2.17 ns |
+| io_wake, power-down current of sar_io and reset release | 74.5 nA, 48 ns | 0.2 nA, 81 ns | 80.4 nA, 91 ns |
+| dac, worst DNL | 0.099 LSB | 0.099 LSB | 0.083 LSB |
+| codes, worst error | 0 LSB | | |
+| wake, error and early release to track | 0 LSB, 0.782 us | | |
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
 | sar_sample | circuits/sar_sample.spice | 11 transmission gates a side, sized by bit weight, and the top-plate switches |
-| sar_cdac | circuits/sar_cdac.spice | two arrays of 1024 units of 1.8 um x 1.8 um cap_cmim in a dummy ring, generated from the placement map |
+| sar_cdac | circuits/sar_cdac.spice, layout/sar_cdac.py | two arrays of 1024 units of 1.8 um x 1.8 um cap_cmim in a dummy ring, netlist and layout both from the placement map |
 | sar_driver | circuits/sar_driver.spice | 11 tri-state inverter legs a side between VREF and VSS, gate stages on VDDL |
 | sar_preamp | circuits/sar_preamp.spice | PMOS-input preamplifier with power-down switches |
 | sar_latch | circuits/sar_latch.spice | StrongARM latch, SR latch and output buffer |
@@ -41,7 +86,13 @@ The power-down and active figures leave out the logic, because d_cosim draws no 
 | sar_io | circuits/sar_io.spice | always-on input buffers, clock gate, VDDL header and clamp, isolation, reset release |
 | sar_ctrl | rtl/sar_ctrl.sv | SAR sequencer, wake sequence and reset synchroniser |
 
-circuits/giebel_sar.spice joins the blocks and the logic (circuits/sar_ctrl_cosim.spice). The DAC netlist is written by `giebel/write_cdac.py` from the placement map in `giebel/placement.py`, which the layout and the model will read too.
+circuits/giebel_sar.spice joins the blocks and the logic, and carries estimated loads for the wires between blocks, which are not drawn yet. It instantiates `sar_ctrl`, and each deck chooses its view: the codes and wake benches include the d_cosim view (circuits/sar_ctrl_cosim.spice, through benches/fixture.spice), and the standby and power benches the synthesised netlist on the kit's cells, which `make logic` writes to build/logic/sar_ctrl.spice with Yosys and giebel/write_logic.py. The standby and power benches keep this synthesised netlist and not the netlist that a place-and-route flow would give, because signoff's benches share no results, so a flow's final netlist could reach them only through a second run of the flow inside the bench.
+
+The DAC netlist is written by `giebel/write_cdac.py` from the placement map in `giebel/placement.py`, which the layout reads too. doc/dac_notes.md describes the array as drawn.
+
+![DAC array](doc/sar_cdac.png)
+
+The array's capacitor mismatch is kept in the extracted netlist. Magic writes each unit as its own cap_cmim instance without `mm_ok`, and the kit's mismatch library takes `mm_ok` as 1 when it is absent, so every unit still draws its own sample in the mismatch runs. Two dac mismatch samples read 0.179 and 0.254 LSB against 0.091 LSB nominal (build/work/dac/mismatch2), and the eight samples of the signoff run spread from 0.095 to 0.254 LSB. No project-owned extraction is needed.
 
 ## Ports
 
@@ -59,7 +110,7 @@ circuits/giebel_sar.spice joins the blocks and the logic (circuits/sar_ctrl_cosi
 
 ## Use
 
-The project needs the machine's ngspice 45 with XSPICE, Verilator, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command of this workplace, which judges every figure against the specification's locked limits. Only a `signoff run` whose last line reads `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything failing is on the pending list.
+The project needs the machine's ngspice 45 with XSPICE, Verilator, Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and the klayout module, and `signoff`, the sign-off command of this workplace, which runs DRC, LVS and extraction and judges every figure against the specification's locked limits. Only a `signoff run` whose last line reads `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything failing is on the pending list.
 
 Set-up, once:
 
@@ -69,4 +120,18 @@ Test command (project tests, then `signoff run` on every configuration in `signo
 
     make test
 
-Other targets: `make typ` converts the eight fixed inputs at the typical corner and prints their codes, `make corners` and `make wake` repeat the codes and wake benches at every corner. `make dac`, `make model`, `make linearity` and `make datasheet` are not built yet and say so.
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make typ` | converts the eight fixed inputs at the typical corner and prints their codes |
+| `make corners` | the same at every corner, and over eight mismatch samples at typ |
+| `make wake` | releases power-down at every corner |
+| `make dac` | draws the array (build/layout/sar_cdac.gds), prints the project's own measurement of LU.b and the wide-line spacings (layout/measure_rules.py), and runs signoff's DRC, LVS and extraction on it |
+| `make dac-png` | redraws doc/sar_cdac.png from the layout |
+| `make logic` | synthesises the SAR logic onto the kit's cells for the standby and power benches |
+| `make crossings` | the crossings above, recorded in build/crossings |
+
+`make model`, `make linearity` and `make datasheet` are not built yet and say so.
+
+The rule measurement is not a verdict: signoff's DRC, which runs the kit's decks, is the judge. On the present array it prints no N+ area (the block has no N+ diffusion), 0.240 um as the worst space beside a wide Metal4 line against 0.24 um, 0.440 um on Metal5 against 0.24 um, and no line wide enough for the other rules.

@@ -13,7 +13,7 @@ In operation every control follows its logic signal (trk_l, tps_l, drv_l, cen_l,
 | rst | logic reset, high active | kit inverter and 20 fF | VDD |
 | vddl | logic and driver gate stages | sar_driver, 360 fF of logic | 0, clamped |
 | trk, trkb | bottom-plate gates | 255 fF, 139 fF | 0, VDD |
-| tps, tpsb | top-plate switches | 16 fF, 5 fF | 0, VDD |
+| tps | top-plate switches | 16 fF | 0 |
 | en, enb | driver enables | the driver's 22 legs and 60 fF each | 0, VDD |
 | clkc | StrongARM clock, clkg AND cen_l | 50 fF | 0 |
 | biasen, biasenb | bias switches | 10 fF each | 0, VDD |
@@ -56,7 +56,7 @@ All figures are schematic, from benches/io_wake.sp run with `signoff sim` at eac
 | pd_current_na, VDD of sar_io with CLK running | 0.21 | 0.95 | 80.7 | under 200 |
 | edge_max_ns (trk) | 0.92 | 0.79 | 0.74 | about 1 |
 
-Edges at slow, in ns: trk 0.92, trkb 0.84, tps 0.58, tpsb 0.29, en 0.84, enb 0.85, clkc 0.73, clkg 0.61, fast 0.76, fastb 0.81, dout, valid and ready 0.76, biasen and biasenb 0.66, rst 0.77.
+Edges at slow, in ns, with the driver legs widened for the input gates' leakage (doc/design_notes.md) and the tpsb stage removed (run build/runs/io_wake_slow): trk 0.91, trkb 0.85, tps 0.53, en 1.05, enb 1.16, clkc 0.73, clkg 0.61, fast 0.76, fastb 0.81, dout, valid and ready 0.76, biasen and biasenb 0.66, rst 0.78.
 
 sync_release_ok means that the first flop rose within 20 ns after the first clkg edge following release, and the second within 20 ns after the second edge.
 
@@ -76,7 +76,7 @@ The split below reads 80.8 nA in all. It comes from the same bench and window on
 | reset release | 3.0 |
 | trkb | 2.9 |
 | PD buffers | 2.9 |
-| tps and tpsb | 2.7 |
+| tps and the tpsb stage, since removed | 2.7 |
 
 ## Failures met on the way
 
@@ -86,6 +86,7 @@ The split below reads 80.8 nA in all. It comes from the same bench and window on
 
 ## Open points
 
-- The header's 0.5 kOhm was kept without a VDDL droop run with the logic. Halving its width would save about 8 nA.
+- With the logic on kit cells, VDDL dips for about 2 ns at every clock edge, to 0.907 V at slow and 0.990 V at fast (doc/design_notes.md). The codes come out right, but a larger VDDL decap would add margin. Halving the header's width would save about 8 nA and deepen the dip.
 - The bench releases at one phase only. Release close to a clkg edge, and the flops' recovery time there, were not simulated.
-- The loads on en, enb, clkg and rst are estimates until the logic is synthesised and the whole circuit is run.
+- The io_wake bench loads clkg and rst with estimates. The standby and power benches carry the synthesised logic on them.
+- With the logic on kit cells, ngspice stops with 'timestep too small' where the Schmitt trigger of the reset release switches, unless the step is kept at 2 ns or less with vntol = 1e-5 (doc/design_notes.md). The cause is not found.
