@@ -69,11 +69,13 @@ from a reading of the plan for the remaining work.
      - Top-plate switch leakage with 0.42 V across it at ff, 125 C was
        missing from the error budget.
      - minor
-     - The switch is a stack of three 2.2 um NMOS (19 kOhm at ss). It leaks
-       0.90 nA at the fast corner, above the 0.5 nA that the 0.2 LSB budget
-       assumed. The drift only accrues while a plate sits well below VCM.
+     - The switch is a stack of two 2.5 um NMOS (10.8 kOhm at ss, see R1).
+       It leaks 1.73 nA at the fast corner, above the 0.5 nA that the
+       0.2 LSB budget assumed. The drift only accrues while a plate sits
+       well below VCM, and the step bench reads 0.18 LSB of it at fast.
      - codes bench at the fast corner, where codes 8 and 1015 show it
-       (both exact in the signoff run of the first cut).
+       (both exact in the signoff run of this tree, extracted array), and
+       the step bench's hold drift.
    * - 7
      - IBIAS in power-down flowed to VSS outside the measured pins.
      - minor

@@ -13,7 +13,7 @@ The inputs are sampled on the bottom plates of a binary-weighted differential ca
 
 ## Results
 
-The DAC array is drawn and every whole-circuit figure below simulates its extraction (capacitance only) with the other blocks as schematics, so these figures are labelled "extracted array". Block figures are schematic. The whole-circuit figures come from one `signoff run signoff/giebel_sar.toml` on this tree (33 minutes on 8 cores: 31.6 for the rows and 1.2 for the planted fault, with the power bench started last; its CPU time was not recorded), the array's from `signoff run signoff/sar_cdac.toml`, which ends SIGNOFF PASS, and the block figures from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` runs with the block notes in doc/.
+The DAC array is drawn and every whole-circuit figure below simulates its extraction (capacitance only) with the other blocks as schematics, so these figures are labelled "extracted array". Block figures are schematic. The whole-circuit figures come from `signoff run signoff/giebel_sar.toml` in a `.ci/run` on a clean clone (the whole CI took 30.8 minutes on 8 cores and 157 CPU minutes, of which 28.9 minutes went to the rows and 1.2 to the planted fault), the array's from `signoff run signoff/sar_cdac.toml` in the same run, which ends SIGNOFF PASS, and the block figures from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` runs with the block notes in doc/.
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
