@@ -5,7 +5,9 @@ CORNERS := typ slow fast
 
 include rtl/rtl.mk
 include rtl/logic.mk
+include rtl/bench.mk
 include layout/layout.mk
+include flow/flow.mk
 
 .PHONY: all setup typ corners wake crossings model linearity datasheet test pytest signoff pending cdac cdac-check clean
 
@@ -43,12 +45,19 @@ crossings: cosim dac-layout
 	$(SIGNOFF) sim crossings/giebel_sar.toml codes wake --corner fast_low -j $(JOBS) \
 	    --out $(CROSSINGS_DIR)/whole_fast_low 2>&1 | tee $(CROSSINGS_DIR)/whole_fast_low.log
 
-# NOT BUILT YET
-model:
-	@echo "make model: the converter model is not built yet" >&2; exit 1
+# MODEL, FITTED FROM THE BLOCK BENCHES AT EACH CORNER
+MODEL_DIR := build/model
+MODEL_PARAMETERS := $(foreach corner,$(CORNERS),$(corner)=$(MODEL_DIR)/$(corner)/spec/model/$(corner)/parameters.json)
+LINEARITY_DRAWS ?= 500
 
-linearity:
-	@echo "make linearity: the model sweep is not built yet" >&2; exit 1
+model: dac-layout
+	for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $(MODEL_DIR)/$$corner || exit 1; \
+	done
+
+# Long sweep of the fitted model, written to a committed table with every draw, failures included.
+linearity: model
+	$(PYTHON) -m model.linearity $(MODEL_PARAMETERS) --draws $(LINEARITY_DRAWS) --table doc/linearity.csv
 
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet" >&2; exit 1

@@ -108,6 +108,9 @@ if vecmax(ronn) - vecmin(ronn) > ron_var
   let ron_var = vecmax(ronn) - vecmin(ronn)
 end
 print ronp ronn
+set wr_singlescale
+set wr_vecnames
+wrdata ron.txt ronp ronn
 echo "ron_max_kohm = $&ron_max"
 echo "sample.ron_max_kohm = $&ron_max"
 echo "ron_min_kohm = $&ron_min"

@@ -6,7 +6,7 @@ worked from the plan and the specification later. Each row below is a fault
 that held for the plan, with its failing case, how the design answers it and
 what shows it. A run named here is schematic unless it says otherwise.
 Rows 12 to 14 were found in simulation while the first cut was built. Rows R1
-to R7 come from a review of the first circuit, which read every file and ran
+to R8 come from a review of the first circuit, which read every file and ran
 two conversions with their inner nodes saved at the slow and fast corners, and
 from a reading of the plan for the remaining work.
 
@@ -172,9 +172,10 @@ from a reading of the plan for the remaining work.
      - ``benches/logic_smoke.sp`` was run by nothing and printed names that
        signoff does not read.
      - minor
-     - Kept for the logic's self-checking bench, and its first lines say
-       that nothing runs it yet.
-     - reading.
+     - Removed. The logic's self-checking bench (``rtl/tb/sar_ctrl_tb.sv``,
+       run by Verilator through ``giebel/rtl.py``) covers the sequences it
+       was meant to show.
+     - the rtl bench (rtl.failures), doc/rtl_notes.md.
    * - R4
      - ``tpsb`` in sar_sample and ``enb`` in sar_preamp were ports that
        nothing inside the block used, and ``.ci/setup`` installed rsync,
@@ -193,6 +194,20 @@ from a reading of the plan for the remaining work.
        power-down.
      - the fault's entry against standby_current (about 5.2 uA at fast
        on a patched copy, against 500 nA).
+   * - R6
+     - The MSB fault's build could remake the DAC netlist and the layout
+       but leave a stale extraction, so the model would read the old array
+       and the fault would be missed or crash.
+     - major
+     - The project keeps no extraction of its own. The fault's build is
+       ``make cdac dac-layout``, the targets CI uses, which rewrites
+       circuits/sar_cdac.spice and the GDS from the patched map, and
+       signoff extracts that GDS again for the model bench. A first
+       choice of cell (the corner of each half) stopped the extraction
+       with the plates shorted, which is a crash and no catch, so the
+       fault takes the cell next to the existing inner dummy.
+     - the fault's entry (msb_short) against dnl. On a patched copy at typ
+       the model read 1.00 LSB against 0.75 (doc/model_notes.md).
    * - R7
      - The crossings named in the plan were not the specification's.
      - major
@@ -202,3 +217,12 @@ from a reading of the plan for the remaining work.
        ``crossings/``).
      - the crossings run recorded in the README. Every bench worked and
        the codes and wake met their limits there, so no row was added.
+   * - R8
+     - The standby and power benches cannot take the flow's final netlist
+       in the same sign-off run, because benches share no results and the
+       flow runs as a bench.
+     - minor
+     - They keep the netlist that ``make logic`` synthesises at the typical
+       corner, and the README says so. The flow synthesises again at the
+       slow corner for its own layout.
+     - the standby and power benches, and the flow bench.

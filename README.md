@@ -29,7 +29,16 @@ The DAC array is drawn and every whole-circuit figure below simulates its extrac
 | array area (sar_cdac.area_um2) | reported | 30914 um2 | | | lvs, extracted |
 | top-plate residue after a full-scale step, at sampling (project row top_plate_reset) | 0.1 LSB | 0.001 | 0.011 | 0.002 | step, extracted array |
 | side Ron variation over 0 to 0.9 V | 0.6 kOhm | 0.074 kOhm | 0.433 kOhm | 0.026 kOhm | sample_ron, schematic |
-| comparator noise, input referred | 0.35 mV rms | 0.14 mV rms | 0.12 mV rms | 0.16 mV rms | .noise estimate, schematic |
+| comparator noise, input referred (estimate from .noise) | | 0.159 mV rms | 0.133 mV rms | 0.192 mV rms | noise, schematic |
+| worst DNL, nominal array and 16 capacitor draws | 0.75 LSB | 0.244 | 0.237 | 0.302 | model, extracted array |
+| worst INL, the same | 1 LSB | 0.221 | 0.218 | 0.224 | model, extracted array |
+| SNDR, -1 dBFS at 98.0 kHz, worst of the same (estimate, from the comparator noise) | 56 dB | 60.23 dB | 60.09 dB | 59.95 dB | model, extracted array |
+| the same, stretch | 59 dB | met | met | met | model, extracted array |
+| model against transistors, eight fixed inputs | 1 LSB | 0 | | | agreement, extracted array |
+| logic bench failures, 1080 conversions | 0 | 0 | | | rtl (Verilator) |
+| unknown outputs under reset | 0 | 0 | | | rtl (Icarus) |
+| routing and DRC violations after the flow | 0 | 0 | | | flow (OpenROAD) |
+| worst setup / hold slack, slow and fast Liberty, 5% derate | 0 ns | 17.51 / 0.117 ns | | | flow (OpenROAD) |
 
 The standby bench takes the worse of two input cases (inputs at 0 and 0.9 V, and the reverse), which read the same. The IBIAS pin carries 7.1 nA beside it. The power bench converts three inputs with the logic on the kit's cells and again in d_cosim, and its figure counts only when both give the same codes (722, 137 and 886 here). The d_cosim run gives the analog part alone, 12.84 uW, so the logic and its clock take the other 3.7 uW. The bias-enable fault (tests/faults/bias_enable_swap.patch) reads 5191 nA in standby at fast and is caught. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. Every row not yet met is listed in `signoff/pending`.
 
@@ -131,7 +140,10 @@ Other targets:
 | `make dac-png` | redraws doc/sar_cdac.png from the layout |
 | `make logic` | synthesises the SAR logic onto the kit's cells for the standby and power benches |
 | `make crossings` | the crossings above, recorded in build/crossings |
-
-`make model`, `make linearity` and `make datasheet` are not built yet and say so.
+| `make model` | fits the converter model from the block benches at every corner and prints its figures (build/model) |
+| `make linearity` | sweeps 500 capacitor draws a corner through the fitted model into doc/linearity.csv, failures included |
+| `make datasheet` | writes doc/datasheet.md and its plots from the sign-off run, the model and the block split of the power |
+| `make rtl-bench` | the logic's Verilator bench and Icarus reset test (build/rtl) |
+| `make flow` | the logic through the stock OpenROAD flow with the project's timing at both corners (build/flow) |
 
 The rule measurement is not a verdict: signoff's DRC, which runs the kit's decks, is the judge. On the present array it prints no N+ area (the block has no N+ diffusion), 0.240 um as the worst space beside a wide Metal4 line against 0.24 um, 0.440 um on Metal5 against 0.24 um, and no line wide enough for the other rules.

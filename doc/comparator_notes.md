@@ -61,8 +61,8 @@ All figures are schematic, from benches/comparator.sp run by `signoff sim` on si
 - resolve_ns runs from the clk rise to comp within 10% of its final rail, for those two 0.1 mV decisions.
 - pd_current_na is the VDD current after 2 us in power-down. At the fast corner about 7 nA of it is the gate tunnelling into the inputs, about 3 nA the switch stacks and about 17 nA the leakage of the latch logic.
 - In a 30-sample mismatch run of the same testbench at typ (with Gear integration, before the deck took the project's options), offset_mv had a sigma of 0.86 mV and a mean of -0.22 mV (range -1.85 to +1.25 mV). A DC run of the preamplifier alone gave 0.99 mV over 40 samples, so we take about 1.0 mV as the estimate against the limit of 1.2 mV. Under mismatch the two 0.1 mV checks fail whenever the offset exceeds 0.1 mV, and resolve_ns then reads negative, so only offset_mv is meaningful in a sampled run.
-- The DC mismatch run, the .noise run and the waveform figures below come from scratch decks that are not kept in the project.
-- A .noise run of the preamplifier with the latch as load, integrated from 10 kHz to 10 GHz at its differential output and divided by the gain, gave 0.14 mV rms at typ, 0.12 mV at slow and 0.16 mV at fast. This is an estimate, since ngspice has no periodic noise analysis.
+- The DC mismatch run and the waveform figures below come from scratch decks that are not kept in the project.
+- The comparator noise comes from benches/noise.sp and is described in doc/noise_notes.md. Input referred, the preamplifier alone gives 0.135, 0.118 and 0.155 mV rms at typ, slow and fast, and with the latch's bound 0.159, 0.133 and 0.192 mV. These are estimates, since ngspice has no periodic noise analysis. That bench feeds the tail from sar_bias itself, and its gain (8.76, 8.94 and 8.81) is up to 5% above the gain in the table above, which comes from the diode stand-in of this testbench.
 
 ## Recovery and gain
 

@@ -1,0 +1,62 @@
+# Comparator noise
+
+The converter model draws the comparator's noise as one Gaussian term at the preamplifier input for every decision. ngspice has no periodic noise analysis and its devices are silent in transient, so this term is an estimate. benches/noise.sp makes it from a .noise run of the preamplifier and a bound for the latch taken along a transient. All figures in this note are schematic.
+
+## Testbench
+
+The comparator is connected as in circuits/giebel_sar.spice, with sar_latch loading sar_preamp and comp driving 15 fF.
+
+- The bias is sar_bias itself, fed with 1 uA from a PMOS mirror on a host supply, as in the step bench. vbp then has the impedance and noise of the real mirror chain. Tail noise reaches the differential output only as common mode.
+- Each top plate is 5.3 pF to ground and is held at 0.45 V through 1 GOhm with `noisy=0`. During the bit cycles the plates float, so the capacitance is the real source impedance. A noisy resistor would add the plates' kT/C, which the model already draws at sampling. The input gate current raises the plates' common mode through these resistors by 7 mV at typ and 20 mV at fast.
+- The clock is low at the operating point, so .dc and .noise see the latch in its reset phase. One clock rise (0.5 ns edge from 50 Ohm) serves the latch transient.
+- .noise runs with `option sparse`, since KLU breaks it.
+
+## Method
+
+The preamplifier term is the differential output noise (prep to pren) integrated from 10 Hz to 10 GHz and divided by the DC gain. The gain comes from a .dc sweep of ±1 mV on the plates in the same deck. Noise below the 49 Hz bin of the model's 4096-sample record at 200 kS/s falls into DC, so 10 Hz includes everything the SNDR sees.
+
+The latch is a clocked regenerative stage, and .noise at its regeneration point means nothing. We take the thermal noise of its input pair integrated over the first phase of the evaluation, referred to its input by the signal the pair integrates over the same window:
+
+    latch_input^2 = 2 * integral of sid dt / (integral of gm dt)^2
+
+Here gm and sid are the averages of the two input devices' transconductance and white drain-noise density (PSP opvars `gm` and `sid`), read along a transient. The window runs from the clock at 10% of VDD until the mean of latp and latn has fallen to 90% of its start, which happens once the cross-coupled NMOS pair starts to conduct. The input is 0.1 mV, so the decision is near balance. The latch term is divided by the preamplifier gain, and the two terms are added in power:
+
+    noise_uv = sqrt(preamp_uv^2 + latch_uv^2)
+
+The estimate is on the upper side for these reasons:
+
+- The window stops at the end of the first phase. The pair keeps integrating signal while latp and latn fall, and a longer window lowers the input-referred noise.
+- The factor 2 in power covers what is not modelled term by term. In a scratch run at typ (build/work/noise/probe2) the mid-node reset kT/C came to about 6% of the pair's noise power and the pair's flicker noise to about 1%. The cross-coupled pairs carry little current inside the window.
+- The preamplifier noise is counted over the whole band, with no credit for the filtering of the latch's integration window, and is referred by the DC gain.
+- The two terms are taken as independent and added in power.
+
+The deck prints `noise_uv` only when every piece was measured. A gain of 1 or less, an output noise of 1 uV or less, a missing window or a zero noise or gm integral prints an `Error:` line and no `noise_uv`. Each .meas result is preset to a value that fails these checks, so a failed measure cannot pass on an old value. We checked these paths on copies of the typ deck in build/work/noise/failtest (a renamed opvar, a clock that never rises, a noise source with no AC value, and both preamplifier inputs on one plate). Each printed errors and no `noise_uv`.
+
+## Results
+
+Schematic, from `signoff sim signoff/giebel_sar.toml noise --corner CORNER --out build/work/noise/CORNER`, run folders build/work/noise/typ, build/work/noise/slow and build/work/noise/fast.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| gain | 8.76 | 8.94 | 8.81 |
+| output_noise_uv (10 Hz to 10 GHz) | 1179 | 1052 | 1361 |
+| preamp_uv | 134.7 | 117.6 | 154.5 |
+| latch_window_ps | 706 | 882 | 593 |
+| latch_input_uv | 732 | 553 | 1004 |
+| latch_uv | 83.6 | 61.8 | 114.0 |
+| noise_uv | 158.5 | 132.8 | 192.0 |
+| noise in LSB at the plates | 0.096 | 0.080 | 0.116 |
+
+The LSB column takes the plates' share of the DAC swing as 0.94, so one LSB is 1.65 mV at the preamplifier input. The architecture's budget for comparator noise is 0.2 LSB rms (0.33 mV), and the 59 dB stretch needs about 0.13 LSB (0.21 mV). Every corner meets both. Fast is closest to the stretch figure, because its latch window is shortest.
+
+The preamplifier term agrees within 5% with the earlier scratch estimate (0.14, 0.12 and 0.16 mV), which covered the preamplifier alone from 10 kHz. The input pair's flicker corner is near 46 kHz, but its white noise up to about 10 MHz dominates, and in the scratch run build/work/noise/probe1 the band from 10 Hz gave only 1% more rms than the band from 10 kHz at typ. The latch term is new. It raises the total by 18% at typ, 13% at slow and 24% at fast.
+
+The latch input pair runs in moderate inversion (gm/Id about 13 /V at typ in probe2), because the preamplifier outputs sit at about 0.44 V. This is why its term is not negligible.
+
+## What it leaves out
+
+- Mismatch. The run is nominal, and no mismatch samples were run.
+- The preamplifier's settling and the latch kickback. The evaluation pulls the preamplifier outputs down by about 75 mV in common mode at typ (probe2), and the preamplifier noise is treated as stationary.
+- Noise from the DAC, VREF, the drivers, the top-plate switches and the supply during the bit cycles. The sampled kT/C is drawn by the model, not here.
+- The fast corner at 1.08 V listed in the comparator notes, which is not one of the configuration's corners.
+- The latch term reads the opvars by instance path (`@n.xlatch.xinputp.nsg13_lv_nmos[gm]`), so it needs the schematic latch. If the latch is drawn and extracted, the deck stops with errors and prints no `noise_uv` until the paths follow the extracted netlist.
