@@ -59,8 +59,7 @@ model: dac-layout
 linearity: model
 	$(PYTHON) -m model.linearity $(MODEL_PARAMETERS) --draws $(LINEARITY_DRAWS) --table doc/linearity.csv
 
-datasheet:
-	@echo "make datasheet: the datasheet is not built yet" >&2; exit 1
+include doc/datasheet.mk
 
 # DAC NETLIST FROM THE PLACEMENT MAP
 cdac:

@@ -1,0 +1,2 @@
+.subckt top vdd vss
+xamp in mid vdd vss amp

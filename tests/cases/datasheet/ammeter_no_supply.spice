@@ -1,0 +1,3 @@
+.subckt top vdd vss
+xcap a b vss cap
+.ends top

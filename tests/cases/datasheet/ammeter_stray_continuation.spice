@@ -1,0 +1,5 @@
+.subckt top vdd vss
+* a comment
++ vref
+xamp in mid vdd vss amp
+.ends top

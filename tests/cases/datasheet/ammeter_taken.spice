@@ -1,0 +1,3 @@
+.subckt top vdd vss
+xamp in vdd_amp vdd vss amp
+.ends top

@@ -15,6 +15,8 @@ The inputs are sampled on the bottom plates of a binary-weighted differential ca
 
 The DAC array is drawn and every whole-circuit figure below simulates its extraction (capacitance only) with the other blocks as schematics, so these figures are labelled "extracted array". Block figures are schematic. The whole-circuit figures come from `signoff run signoff/giebel_sar.toml` in a `.ci/run` on a clean clone (the whole CI took 30.8 minutes on 8 cores and 157 CPU minutes, of which 28.9 minutes went to the rows and 1.2 to the planted fault), the array's from `signoff run signoff/sar_cdac.toml` in the same run, which ends SIGNOFF PASS, and the block figures from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` runs with the block notes in doc/.
 
+The model, agreement, logic and flow rows come from runs of their benches with `signoff sim` on the present tree (`make model` into build/model, the agreement bench at typ into build/work/model/agree_typ, the rtl bench into build/work/rtl/sim1 and the flow bench into build/work/flow/sim1). A whole sign-off run with these benches in it has not been completed yet, and the agreement bench has not been run at slow and fast.
+
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
 | worst code error, eight fixed inputs | 3 LSB | 0 | 0 | 0 | codes, extracted array |
