@@ -1,10 +1,11 @@
 """The model's figures: code edges, DNL and INL, and SNDR of a coherent tone."""
 
 import json
-from dataclasses import asdict, fields, replace
+from dataclasses import fields, replace
 
 import numpy as np
 
+from giebel.measure import FIXED_CODES
 from model import measures
 from model.converter import CODES, PERIOD, Converter, Parameters
 from model.fit import Array, Fit, coupling, mismatch_draws, unit_counts
@@ -21,7 +22,7 @@ NOISE_SEED = 7002         # kT/C and comparator noise of the spectra
 DRAWS = 16
 
 # conversion order of the codes bench: a first conversion at 1015, then the eight inputs
-CODES_ORDER = (1015, 8, 1015, 511, 886, 301, 722, 137, 512)
+CODES_ORDER = (1015, *FIXED_CODES)
 
 # one error term at a time on the extracted array, to show which costs most
 TERMS = {
