@@ -82,7 +82,7 @@ signoff: cosim logic dac-layout
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 test: pytest pending signoff
 

@@ -1,10 +1,19 @@
 # DATASHEET FROM THE SIGN-OFF, MODEL AND BLOCK RUNS
-# The sign-off run takes 30 minutes on 8 cores, so this target reads the last one and never starts it.
+# The datasheet reads the last sign-off runs of the macro and of the array. Where one is missing (a fresh
+# clone), it is made first; the macro's run takes about 40 minutes on 8 cores.
 DATASHEET_DIR := build/datasheet
 DATASHEET_REPORT := build/signoff/giebel_sar/report.json
+DATASHEET_ARRAY_REPORT := build/signoff/sar_cdac/report.json
 
-datasheet:
-	@test -f $(DATASHEET_REPORT) || { echo "make datasheet: no $(DATASHEET_REPORT); run make signoff first" >&2; exit 1; }
+$(DATASHEET_REPORT):
+	$(MAKE) cosim logic dac-layout
+	$(SIGNOFF) run $(CONFIG)
+
+$(DATASHEET_ARRAY_REPORT):
+	$(MAKE) dac-layout
+	$(SIGNOFF) run signoff/sar_cdac.toml
+
+datasheet: $(DATASHEET_REPORT) $(DATASHEET_ARRAY_REPORT)
 	$(MAKE) model cosim logic
 	$(SIGNOFF) sim $(CONFIG) blocks_standby --corner fast --out $(DATASHEET_DIR)/standby_fast
 	$(SIGNOFF) sim $(CONFIG) blocks_power --corner typ --out $(DATASHEET_DIR)/power_typ

@@ -206,8 +206,9 @@ from a reading of the plan for the remaining work.
        choice of cell (the corner of each half) stopped the extraction
        with the plates shorted, which is a crash and no catch, so the
        fault takes the cell next to the existing inner dummy.
-     - the fault's entry (msb_short) against dnl. On a patched copy at typ
-       the model read 1.00 LSB against 0.75 (doc/model_notes.md).
+     - the fault's entry (msb_short) against dnl. In the sign-off run
+       build/signoff/giebel_sar the model read 1.00 LSB against 0.75 at
+       all three corners, so the fault is caught (doc/model_notes.md).
    * - R7
      - The crossings named in the plan were not the specification's.
      - major
@@ -225,4 +226,5 @@ from a reading of the plan for the remaining work.
      - They keep the netlist that ``make logic`` synthesises at the typical
        corner, and the README says so. The flow synthesises again at the
        slow corner for its own layout.
-     - the standby and power benches, and the flow bench.
+     - the standby and power benches, and the flow bench, in the sign-off
+       run build/signoff/giebel_sar (153.8 nA, 16.58 uW, 0 violations).

@@ -603,8 +603,8 @@ def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias
                  for corner in names}
     spread_row("the same, in LSB at the plates (estimate)", noise_lsb, "LSB rms", 3, "none",
                "schematic noise, model attenuation, model runs")
-    spread_row("comparator offset, systematic", model["offset_mv"], "mV", 2, "none",
-               "schematic, comparator ramp in the model runs")
+    spread_row("comparator offset, systematic, to the ramp's 0.1 mV step", model["offset_mv"], "mV", 2, "none",
+               "schematic, comparator ramp in the model runs; the middle of the step where the decision turned")
     spread_row("model against transistors, eight codes", agreement, "LSB", 0, limit(rows, "agreement"),
                f"model and {label}, agreement, sign-off run")
 
@@ -615,7 +615,10 @@ def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias
         "is the typical corner. The slow corner is ss at 1.08 V and -40 C and the fast corner ff at 1.32 V and "
         "125 C, with the passives at their matching extremes. The standby bench runs at the fast corner and the "
         "power bench at the typical corner alone, as the specification names them, so the other corners read "
-        "\"not run\". No trim exists, and every error includes the offset.",
+        "\"not run\". No trim exists, and every error includes the offset. The comparator's random offset "
+        "from device mismatch has no figure of its own: it is in the codes bench's mismatch samples, which draw "
+        "the kit's mismatch for every MOS device, resistor and capacitor, and not in the model, whose offset is "
+        "the schematic's.",
         "",
         "The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis and its "
         "devices are silent in transient. The SNDR rests on it and is therefore an estimate too.",

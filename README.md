@@ -13,9 +13,7 @@ The inputs are sampled on the bottom plates of a binary-weighted differential ca
 
 ## Results
 
-The DAC array is drawn and every whole-circuit figure below simulates its extraction (capacitance only) with the other blocks as schematics, so these figures are labelled "extracted array". Block figures are schematic. The whole-circuit figures come from `signoff run signoff/giebel_sar.toml` in a `.ci/run` on a clean clone (the whole CI took 30.8 minutes on 8 cores and 157 CPU minutes, of which 28.9 minutes went to the rows and 1.2 to the planted fault), the array's from `signoff run signoff/sar_cdac.toml` in the same run, which ends SIGNOFF PASS, and the block figures from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` runs with the block notes in doc/.
-
-The model, agreement, logic and flow rows come from runs of their benches with `signoff sim` on the present tree (`make model` into build/model, the agreement bench at typ into build/work/model/agree_typ, the rtl bench into build/work/rtl/sim1 and the flow bench into build/work/flow/sim1). A whole sign-off run with these benches in it has not been completed yet, and the agreement bench has not been run at slow and fast.
+The DAC array is drawn and every whole-circuit figure below simulates its extraction (capacitance only) with the other blocks as schematics, so these figures are labelled "extracted array". Block figures are schematic, and model figures come from the Python converter model fitted from the block benches at the same corner. The table's figures come from one `signoff run signoff/giebel_sar.toml` on this tree (build/signoff/giebel_sar), which ends SIGNOFF PASS with all three of its planted faults caught, and one `signoff run signoff/sar_cdac.toml` (build/signoff/sar_cdac), which ends SIGNOFF PASS with its fault caught. The macro's run took 37.4 minutes on 8 cores and 220 CPU minutes (30.5 minutes for the rows, 6.9 for the faults). The block figures come from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` runs with the block notes in doc/. doc/datasheet.md gathers them by corner.
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
@@ -36,26 +34,26 @@ The model, agreement, logic and flow rows come from runs of their benches with `
 | worst INL, the same | 1 LSB | 0.221 | 0.218 | 0.224 | model, extracted array |
 | SNDR, -1 dBFS at 98.0 kHz, worst of the same (estimate, from the comparator noise) | 56 dB | 60.23 dB | 60.09 dB | 59.95 dB | model, extracted array |
 | the same, stretch | 59 dB | met | met | met | model, extracted array |
-| model against transistors, eight fixed inputs | 1 LSB | 0 | | | agreement, extracted array |
+| model against transistors, eight fixed inputs | 1 LSB | 0 | 0 | 0 | agreement, extracted array |
 | logic bench failures, 1080 conversions | 0 | 0 | | | rtl (Verilator) |
 | unknown outputs under reset | 0 | 0 | | | rtl (Icarus) |
 | routing and DRC violations after the flow | 0 | 0 | | | flow (OpenROAD) |
 | worst setup / hold slack, slow and fast Liberty, 5% derate | 0 ns | 17.51 / 0.117 ns | | | flow (OpenROAD) |
 
-The standby bench takes the worse of two input cases (inputs at 0 and 0.9 V, and the reverse), which read the same. The IBIAS pin carries 7.1 nA beside it. The power bench converts three inputs with the logic on the kit's cells and again in d_cosim, and its figure counts only when both give the same codes (722, 137 and 886 here). The d_cosim run gives the analog part alone, 12.84 uW, so the logic and its clock take the other 3.7 uW. The bias-enable fault (tests/faults/bias_enable_swap.patch) reads 5191 nA in standby at fast and is caught. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. Every row not yet met is listed in `signoff/pending`.
+The standby bench takes the worse of two input cases (inputs at 0 and 0.9 V, and the reverse), which read the same. The IBIAS pin carries 7.1 nA beside it. The power bench converts three inputs with the logic on the kit's cells and again in d_cosim, and its figure counts only when both give the same codes (722, 137 and 886 here). The d_cosim run gives the analog part alone, 12.84 uW, so the logic and its clock take the other 3.7 uW. The planted faults are patches in tests/faults/ that signoff applies to a copy: the bias-enable fault reads 5191 nA in standby at fast, the MSB group one unit short reads 1.00 LSB of DNL in the model at every corner, the wake count one short gives 16 logic bench failures, and the miswired array (signoff/sar_cdac.toml) fails LVS, so all four are caught. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. `signoff/pending` lists what is not met, and is empty: every binding row is met, and the one stretch row missed (power-down current at most 100 nA) is printed by the sign-off run, as a stretch row gates nothing.
 
 ### Power-down current by block
 
-An ammeter run of the standby bench at the fast corner (a copy of the netlist with a 0 V source in each block's supply, build/work/logic/ammeter_fast_2, extracted array, 153.8 nA in all) splits it as below. The 100 nA stretch is not met. Three attempts on sar_io are recorded in doc/design_notes.md, and none is in the product.
+The blocks_standby bench (`make datasheet`, build/datasheet/standby_fast, extracted array, logic on kit cells, 153.8 nA in all) runs the standby bench at the fast corner on a copy of the netlist with a 0 V source in each block's supply pins, and splits it as below. sar_io's figure includes its VDDL pin, through which the header carries the other blocks' VDDL current. The 100 nA stretch is not met. Three attempts on sar_io are recorded in doc/design_notes.md, and none is in the product.
 
 | block | nA |
 |---|---|
-| sar_io, always on | 81.6 |
+| sar_io, always on | 82.6 |
 | sar_sample, off gates to the inputs | 25.9 |
 | sar_latch | 19.4 |
 | sar_driver, legs from VREF | 12.8 |
 | sar_preamp | 7.8 |
-| sar_bias, from VDD and VREF | 6.2 |
+| sar_bias, from VDD and VREF | 6.3 |
 | logic on VDDL | -1.0 (gate current returning through the clamp) |
 
 ### Top-plate reset
@@ -144,7 +142,7 @@ Other targets:
 | `make crossings` | the crossings above, recorded in build/crossings |
 | `make model` | fits the converter model from the block benches at every corner and prints its figures (build/model) |
 | `make linearity` | sweeps 500 capacitor draws a corner through the fitted model into doc/linearity.csv, failures included |
-| `make datasheet` | writes doc/datasheet.md and its plots from the sign-off run, the model and the block split of the power |
+| `make datasheet` | writes doc/datasheet.md and its plots from the last sign-off runs (made first where missing), the model and the block split of the power |
 | `make rtl-bench` | the logic's Verilator bench and Icarus reset test (build/rtl) |
 | `make flow` | the logic through the stock OpenROAD flow with the project's timing at both corners (build/flow) |
 
