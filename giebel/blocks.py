@@ -113,23 +113,14 @@ def power_lines(measured, vdd, vref):
     return lines
 
 
-def frame_window(table, vdd, period, frames):
-    """First and last frame start of the power bench's window: whole frames after the first."""
-    starts = measure.crossings(table["time"], table["tps"], vdd / 2, rising=True)
-    if len(starts) < frames + 2:
-        raise measure.MeasurementError(f"{len(starts)} frame starts found, {frames + 2} needed")
-    return starts[1], starts[frames + 1]
-
-
 def power_bench():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
     main_table, table, meters = run(power.TEMPLATE, "cosim", {}, view="cosim")
 
-    # frames and codes as the power bench reads them
+    # frames, window and codes as the power bench reads them
     whole = measure.power_case(main_table, vdd, vref, power.PERIOD, power.FRAMES)
-    window = frame_window(measure.read_table(main_table, measure.POWER_COLUMNS), vdd, power.PERIOD, power.FRAMES)
-    measured = reading(table, meters, *window)
+    measured = reading(table, meters, *whole.window)
     own = measured.rails["vdd"] * vdd + measured.rails["vref"] * vref
     if abs(own - (whole.supply + whole.reference)) > 1e-6 * abs(own):
         raise measure.MeasurementError(f"{own:.6g} W over the frames read here, {whole.supply + whole.reference:.6g} W "

@@ -181,12 +181,13 @@ FRAME_CYCLES = 14
 
 
 class Power:
-    """Supply and reference power over whole frames, and every code converted."""
+    """Supply and reference power over whole frames, every code converted, and the window's first and last time."""
 
-    def __init__(self, supply, reference, codes):
+    def __init__(self, supply, reference, codes, window=None):
         self.supply = supply
         self.reference = reference
         self.codes = codes
+        self.window = window
 
 
 def power_case(path, vdd, vref, period, frames):
@@ -206,7 +207,7 @@ def power_case(path, vdd, vref, period, frames):
             raise MeasurementError(f"frame from {begin:.4g} s lasts {(end - begin) / period:.2f} periods, not {FRAME_CYCLES}")
     supply = -average(time, table["ivdd"], window[0], window[-1]) * vdd
     reference = -average(time, table["ivref"], window[0], window[-1]) * vref
-    return Power(supply, reference, [code for _, code in conversions(table, vdd, period)])
+    return Power(supply, reference, [code for _, code in conversions(table, vdd, period)], (window[0], window[-1]))
 
 
 def power_figures(gates, cosim):

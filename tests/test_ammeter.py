@@ -138,13 +138,3 @@ def test_power_counts_vddl_at_vdd():
     assert result["io_uw"] == pytest.approx(0.6)
     assert result["preamp_uw"] == pytest.approx(4.8)
     assert result["blocks_uw"] == pytest.approx(7.8)
-
-
-def test_frame_window_skips_the_first_frame():
-    time = [index * 0.25 for index in range(25)]
-    tps = [1.2 if (moment % 1.0) < 0.5 and moment >= 1.0 else 0.0 for moment in time]
-    first, last = blocks.frame_window({"time": time, "tps": tps}, 1.2, 1.0, 2)
-    assert first == pytest.approx(1.875)
-    assert last == pytest.approx(3.875)
-    with pytest.raises(MeasurementError):
-        blocks.frame_window({"time": time, "tps": tps}, 1.2, 1.0, 5)

@@ -85,6 +85,10 @@ def test_power_known_answer(tmp_path):
     assert case.supply == pytest.approx(12e-6, rel=1e-3)
     assert case.reference == pytest.approx(1.8e-6, rel=1e-3)
     assert case.codes == [722, 137, 886, 301, 5]
+    # the window skips the first frame: it runs from the second frame's start over three frames
+    first, last = case.window
+    assert first == pytest.approx(1.25e-6 + FRAME, abs=5e-9)
+    assert last == pytest.approx(1.25e-6 + 4 * FRAME, abs=5e-9)
 
 
 def test_power_averages_whole_frames_after_the_first(tmp_path):
