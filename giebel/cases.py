@@ -91,14 +91,21 @@ def case_deck(template, name, parameters, header, netlist, view=None):
     return f"{title} ({name})\n.include {header}\n.include {netlist}\n{rest}\n"
 
 
-def simulate(directory, name, deck):
+def run_ngspice(directory, name, deck):
+    """Run deck as NAME.sp in directory with its output in NAME.log; the log's text. An exit or error line fails."""
     path = directory / f"{name}.sp"
     path.write_text(deck)
     log = directory / f"{name}.log"
     with log.open("w") as output:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=directory, stdout=output, stderr=subprocess.STDOUT)
-    if done.returncode != 0 or ERROR.search(log.read_text()):
-        raise MeasurementError(f"ngspice failed in case {name}; see {log}")
+    text = log.read_text()
+    if done.returncode != 0 or ERROR.search(text):
+        raise MeasurementError(f"ngspice failed in {name}; see {log}")
+    return text
+
+
+def simulate(directory, name, deck):
+    run_ngspice(directory, name, deck)
     table = directory / f"{name}.txt"
     if not table.is_file():
         raise MeasurementError(f"case {name} wrote no table")

@@ -2,14 +2,14 @@
 
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from giebel.cases import ERROR, ROOT, expand_text
+from giebel.cases import ROOT, expand_text, run_ngspice
+from giebel.measure import MeasurementError
 from giebel.write_cdac import ports as array_ports
 from model.converter import LINES, NETS, SIDES, Parameters
 
@@ -77,16 +77,13 @@ def run_deck(name, directory, header, netlist):
     if not template.is_file():
         raise FitError(f"{template}: no such deck")
     title, body = expand_text(template.read_text()).split("\n", 1)
-    (folder / "run.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}\n")
-    log = folder / "run.log"
-    with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if done.returncode != 0 or ERROR.search(text):
-        raise FitError(f"ngspice failed on {name}; see {log}")
+    try:
+        text = run_ngspice(folder, "run", f"{title}\n.include {header}\n.include {netlist}\n{body}\n")
+    except MeasurementError as error:
+        raise FitError(f"{name}: {error}") from None
     # a failed measure keeps an old value, which later lines would print as new
     if MEASURE_FAILED.search(text):
-        raise FitError(f"a measure failed in {name}; see {log}")
+        raise FitError(f"a measure failed in {name}; see {folder / 'run.log'}")
     return read_figures(text), folder
 
 
