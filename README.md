@@ -13,7 +13,7 @@ The inputs are sampled on the bottom plates of a binary-weighted differential ca
 
 ## Results
 
-The DAC array is drawn and every whole-circuit figure below simulates its extraction (capacitance only) with the other blocks as schematics, so these figures are labelled "extracted array". Block figures are schematic, and model figures come from the Python converter model fitted from the block benches at the same corner. The table's figures come from one `signoff run signoff/giebel_sar.toml` on this tree (build/signoff/giebel_sar), which ends SIGNOFF PASS with all three of its planted faults caught, and one `signoff run signoff/sar_cdac.toml` (build/signoff/sar_cdac), which ends SIGNOFF PASS with its fault caught. The macro's run took 37.4 minutes on 8 cores and 220 CPU minutes (30.5 minutes for the rows, 6.9 for the faults). A `.ci/run` on a clean clone of the same circuits, benches and configuration with an empty HOME passed in 37.3 minutes on 8 cores and 216 CPU minutes, with the same figures; its clone had no ../shared beside it, so the lock check read N/A there. That is above CI's 30-minute aim: the power bench's simulation with the logic on kit cells takes 22 minutes on one thread, and signoff starts it only after the codes benches, and the codes deck runs fourteen times (three corners, eight mismatch samples and the agreement bench's three corners). The block figures come from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` runs with the block notes in doc/. doc/datasheet.md gathers them by corner.
+The DAC array is drawn and every whole-circuit figure below simulates its extraction (capacitance only) with the other blocks as schematics, so these figures are labelled "extracted array". Block figures are schematic, and model figures come from the Python converter model fitted from the block benches at the same corner. The table's figures come from one `signoff run signoff/giebel_sar.toml` on this tree (build/signoff/giebel_sar), which ends SIGNOFF PASS with all three of its planted faults caught, and one `signoff run signoff/sar_cdac.toml` (build/signoff/sar_cdac), which ends SIGNOFF PASS with its fault caught. The macro's run took 37.4 minutes on 8 cores and 220 CPU minutes (30.5 minutes for the rows, 6.9 for the faults). A `.ci/run` of the present tree on a clean clone with an empty HOME passed in 36.9 minutes on 8 cores and 218 CPU minutes, with the same figures; its clone had no ../shared beside it, so the lock check read N/A there. That is above CI's 30-minute aim: the power bench's simulation with the logic on kit cells takes 22 minutes on one thread, and signoff starts it only after the codes benches, and the codes deck runs fourteen times (three corners, eight mismatch samples and the agreement bench's three corners). The block figures come from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` runs with the block notes in doc/. doc/datasheet.md gathers them by corner.
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
