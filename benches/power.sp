@@ -4,7 +4,8 @@ giebel-sar power: three conversions at 200 kS/s, logic on kit cells
 .include $ROOT/benches/fixture_chip.spice
 
 * INPUTS
-* frames start at 1.25 us, and each input changes during the bit cycles of the frame before the one that converts it
+* PD falls at 0.2 us and frames start at 0.89 us, on the second clock edge after the logic's reset comes free at
+* every corner; each input changes during the bit cycles of the frame before the one that converts it
 .param vd0 = {(722-511.5)*lsb}
 .param vd1 = {(137-511.5)*lsb}
 .param vd2 = {(886-511.5)*lsb}
@@ -13,18 +14,23 @@ vpd pd_source 0 pwl(0 {vdd} 0.2u {vdd} 0.2005u 0)
 vinp vinp 0 pwl(0 {0.45+vd0/2} 3.25u {0.45+vd0/2} 3.26u {0.45+vd1/2} 8.25u {0.45+vd1/2} 8.26u {0.45+vd2/2})
 vinn vinn 0 pwl(0 {0.45-vd0/2} 3.25u {0.45-vd0/2} 3.26u {0.45-vd1/2} 8.25u {0.45-vd1/2} 8.26u {0.45-vd2/2})
 
-* With the kit cells the run stopped with 'timestep too small' where the reset release's Schmitt trigger switches.
-* Nodes settled to 10 uV carried it through at 2 ns steps, where no larger step or other tolerance tried did.
-.option vntol=1e-5
+* SOLVER
+* The logic's reset comes free between 0.26 us (fast) and 0.37 us (slow), where sar_io's Schmitt trigger switches.
+* With the kit cells on VDDL, ngspice took a 2 ns step across that trip at slow and stopped with 'timestep too small'.
+* This source drives nothing in the macro: the corners of its 500 pulses put a breakpoint every 0.1 ns from 0.22 to
+* 0.42 us, so that the solver crosses the trip in short steps. That is numerics; rst falls in 0.2 to 0.3 ns
+* and does not bounce. (A pulse of zero width gave ngspice 45 no breakpoints after the first few.)
+vsteps steps 0 pulse(0 1 0.22u 0.1n 0.1n 0.1n 0.4n 500)
+rsteps steps 0 1meg
 
-* the third conversion's code is read half a period after its VALID, at 16.25 us
-.tran 2n 16.3u
+* the third conversion's code is read half a period after its VALID, at 15.89 us
+.tran 2n 16u
 
 .control
-save vvdd#branch vvref#branch vibias#branch valid xdut.tps dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
+save vvdd#branch vvref#branch vibias#branch valid xdut.tps xdut.vddl dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
 run
 set wr_singlescale=0
 wrdata power.txt i(vvdd) i(vvref) i(vibias) v(valid) v(xdut.tps) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4)
-+ v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
++ v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(xdut.vddl)
 .endc
 .end

@@ -54,27 +54,32 @@ xinv outb out vdd vss sar_io_inv wp={wp} lp=0.35u wn={wn}
 
 * PD AND CLK INPUTS
 xpd1 pd_pin pdb vdd vss sar_io_inv wp=0.5u lp=0.35u $ about 30 fF of isolation gates, timing relaxed
-xpd2 pdb pdi vdd vss sar_io_inv_stack wp=1u wn=0.6u $ about 90 fF of header gate, VDDL is up 5 ns after PD at ss
+xpd2 pdb pdi vdd vss sar_io_inv_stack wp=1u wn=0.6u $ about 90 fF of header gate, the header turns on within a few ns of PD
 * clock blocked at the input in power-down
 xclkgate clk_pin pdb clkn vdd vss sar_io_clock_gate
 xclkg clkn clkg vdd vss sar_io_inv wp=1u lp=0.35u wn=0.5u $ 30 fF of logic clock in 0.6 ns at ss
 
 * VDDL HEADER AND CLAMP
-* 0.5 kOhm on at ss for the driver gate stages. L=0.25u leaks 16 nA at ff, 125 C, where a 0.13u pair of the same Ron
-* leaks 36 nA.
+* 0.5 kOhm on at ss: with the decap, VDDL reaches 90% 35 ns after PD at ss. L=0.25u leaks 16 nA at ff, 125 C, where
+* a 0.13u pair of the same Ron leaks 36 nA.
 xhdr1 hmid pdi vdd vdd sg13_lv_pmos w=16u l=0.25u as=5.44p ad=3.2p ps=32.68u pd=32.4u
 xhdr2 vddl pdi hmid vdd sg13_lv_pmos w=16u l=0.25u as=3.2p ad=5.44p ps=32.4u pd=32.68u
-xclamp vddl pdi vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties VDDL within a few ns
-* decap carries the gate stages through each trial edge
-xcvddl vddl vss cap_cmim w=18u l=18u mm_ok=1
+xclamp vddl pdi vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ takes VDDL below 10% of VDD 68 ns after PD rises at ss
+* Decap carries the logic and the gate stages through each clock edge. With 0.5 pF of MIM, VDDL fell 16% at slow, and
+* with half of this decap 7.4% at fast, where an edge draws most charge; this size is for 5% at every corner (design
+* notes, VDDL droop). A PMOS in inversion, gate on VSS and channel on VDDL: 19.8 pF at typ in 1600 um2, where MIM
+* would take 13200 um2. L=2u keeps the channel's RC near 0.1 ns. Its gate leaks about 130 nA at typ, 1/5 of an NMOS of
+* the same area, and nothing in power-down, where VDDL is clamped to VSS.
+xcvddl vddl vss vddl vddl sg13_lv_pmos w=10u l=2u m=80 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * RESET RELEASE
-* The detector trips with VDDL at 0.86 of VDD at ss. The weak NMOS stack sets the trip and leaks 0.4 nA in power-down.
+* The detector trips with VDDL at 0.68 of VDD at ss on VDDL's 35 ns ramp. The weak NMOS stack sets the trip and leaks
+* 0.4 nA in power-down.
 xdetp det vddl vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdetn1 det vddl detmid1 vss sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.102p ps=1.0u pd=1.28u
 xdetn2 detmid1 vddl detmid2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.06p ad=0.06p ps=1.0u pd=1.0u
 xdetn3 detmid2 vddl vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.06p ps=1.28u pd=1.0u
-* release comes 48 ns after PD at ff and 150 ns at ss, against a VDDL rise of 5 ns
+* release comes 62 ns after PD at ff and 164 ns at ss, against a VDDL rise to 90% of 31 to 35 ns
 xrdel det detrc vss rhigh w=0.5u l=120u
 xcdel detrc vss cap_cmim w=10u l=10u mm_ok=1
 * Recharge the delay at once in power-down. Otherwise a short PD pulse leaves detrc low and the next release comes

@@ -22,6 +22,7 @@ ARRAY = ROOT / "build" / "signoff" / "sar_cdac"
 MODEL = ROOT / "build" / "model"
 BLOCKS = ROOT / "build" / "datasheet"
 LIMITS = ROOT / "signoff" / "giebel_sar.limits.toml"
+PROJECT = ROOT / "signoff" / "giebel_sar.toml"
 ARRAY_LIMITS = ROOT / "signoff" / "sar_cdac.limits.toml"
 LINEARITY = ROOT / "doc" / "linearity.csv"
 SHEET = ROOT / "doc" / "datasheet.md"
@@ -154,11 +155,13 @@ def netlist_label(root, reader):
     return "unlabelled"
 
 
-def load_limits(path=LIMITS, array_path=ARRAY_LIMITS):
+def load_limits(path=LIMITS, array_path=ARRAY_LIMITS, project_path=PROJECT):
+    """Corners and rows: the specification's locked rows, the array's, and the project's own rows."""
     data = tomllib.loads(Path(path).read_text())
     corners = {corner["name"]: corner for corner in data["corner"]}
     rows = {row["name"]: row for row in data["spec"]}
-    rows.update({row["name"]: row for row in tomllib.loads(Path(array_path).read_text())["spec"]})
+    for extra in (array_path, project_path):
+        rows.update({row["name"]: row for row in tomllib.loads(Path(extra).read_text()).get("spec", [])})
     return corners, rows
 
 
@@ -357,12 +360,15 @@ def build(reader, draw=True):
                for index in range(1, MISMATCH_SAMPLES + 1)}
     wake_logs = {corner: bench_log(SIGNOFF, "wake", corner) for corner in names}
     wake = {key: {corner: reader.figure(wake_logs[corner], key) for corner in names}
-            for key in ("error_lsb", "early_error_lsb", "delay_us", "early_delay_us",
-                        "row_8_reset_delay_ns", "row_1015_reset_delay_ns")}
+            for key in ("error_lsb", "early_error_lsb", "late_error_lsb", "delay_us", "early_delay_us",
+                        "probe_reset_delay_ns")}
     standby = {"fast": row_at(values, "standby_current", "fast", reader)}
     ibias = reader.figure(bench_log(SIGNOFF, "standby", "fast"), "ibias_na")
     power_log = bench_log(SIGNOFF, "power", TYPICAL)
     power = {key: reader.figure(power_log, key) for key in ("total_uw", "vdd_uw", "vref_uw", "analog_uw")}
+    supply_logs = {corner: bench_log(SIGNOFF, "power", corner) for corner in names}
+    vddl = {key: {corner: reader.figure(supply_logs[corner], key) for corner in names}
+            for key in ("vddl_droop_pct", "code_mismatches")}
     model = {key: {corner: reader.figure(model_log(corner), key) for corner in names}
              for key in ("dnl_lsb", "inl_lsb", "sndr_db", "dnl_nominal_lsb", "inl_nominal_lsb", "sndr_nominal_db",
                          "noise_uv", "offset_mv", "attenuation", "draws", "tone_bin",
@@ -433,8 +439,8 @@ def build(reader, draw=True):
 
     # WRITE
     estimates = area_estimate(reader)
-    head(sheet, report, array_report, label)
-    electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias, power, model, agreement,
+    head(sheet, report, array_report, label, names, wake)
+    electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias, power, vddl, model, agreement,
                array_dnl, array_samples)
     linearity_section(sheet, rows, model, dnl_worst, plotted)
     spectrum_section(sheet, rows, model, sndr_worst, plotted)
@@ -479,7 +485,7 @@ FRAME = [
 ]
 
 
-def head(sheet, report, array_report, label):
+def head(sheet, report, array_report, label, names, wake):
     sheet.add(
         "# giebel-sar datasheet",
         "",
@@ -525,16 +531,19 @@ def head(sheet, report, array_report, label):
         "enables, the VCM fast start, DOUT, VALID and READY at safe levels.",
         "- Series switches open every bias branch, and IBIAS is blocked.",
         "",
-        "When PD falls, VDDL returns, and a VDD-powered inverter releases the logic's reset once it sees VDDL up. "
-        "A two-flop synchroniser in the logic passes the release on CLK, and the first track starts on the third "
-        "rising CLK edge after release (0.71 to 1.07 us, by the phase of the release). READY rises with it. A "
-        "low-resistance section of the VCM divider is switched in from release until the first track, so that VCM "
-        "settles in time for the earliest case.",
+        "When PD falls, VDDL returns, and a VDD-powered inverter releases the logic's reset a delay D later, once "
+        "it sees VDDL up. A two-flop synchroniser in the logic passes the release on CLK, and the first track "
+        "starts on the rising CLK edge at which its second flop releases, the second after the reset comes free. "
+        "That is T + D to 2T + D after PD falls, by the phase of the release against CLK: "
+        + "; ".join(f"{number(wake['early_delay_us'][corner], 2)} to {number(wake['delay_us'][corner], 2)} us "
+                    f"at {corner} (D = {number(wake['probe_reset_delay_ns'][corner], 0)} ns)" for corner in names)
+        + f" ({label}, wake, sign-off run). READY rises with it. A low-resistance section of the VCM divider is "
+        "switched in from release until the first track, so that VCM settles in time for the earliest case.",
         "",
     )
 
 
-def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias, power, model, agreement,
+def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias, power, vddl, model, agreement,
                array_dnl, array_samples):
     names = list(corners)
     table = []
@@ -571,11 +580,11 @@ def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias
     least, _, greatest = spread(samples)
     table.append([f"code error, {len(samples)} mismatch samples at typ", at(least, 0, samples), "n/a",
                   at(greatest, 0, samples), "LSB", limit(rows, "codes_mismatch"), f"{label}, codes, sign-off run"])
-    spread_row("wake error, first track 1.00 us after release", wake["error_lsb"], "LSB", 0, limit(rows, "wake"),
+    spread_row("wake error, first conversion, earliest and latest phase", wake["error_lsb"], "LSB", 0,
+               limit(rows, "wake"), f"{label}, wake, sign-off run")
+    spread_row("release to first track, latest phase", wake["delay_us"], "us", 3, limit(rows, "wake_latency"),
                f"{label}, wake, sign-off run")
-    spread_row("release to first track, row case", wake["delay_us"], "us", 3, "none",
-               f"{label}, wake, sign-off run")
-    spread_row("release to first track, earliest case", wake["early_delay_us"], "us", 3, "none",
+    spread_row("release to first track, earliest phase", wake["early_delay_us"], "us", 3, "none",
                f"{label}, wake, sign-off run")
     spread_row("power-down current, VDD and VREF", standby, "nA", 1,
                f"{limit(rows, 'standby_current')} (stretch {limit(rows, 'standby_current_stretch')})",
@@ -584,6 +593,10 @@ def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias
                f"{label}, logic on kit cells, standby, sign-off run")
     spread_row("active power at 200 kS/s, VDD and VREF", {TYPICAL: power["total_uw"]}, "uW", 2,
                limit(rows, "active_power"), f"{label}, logic on kit cells, power, sign-off run")
+    spread_row("VDDL droop below VDD while converting", vddl["vddl_droop_pct"], "%", 2, limit(rows, "vddl_droop"),
+               f"{label}, logic on kit cells, power, sign-off run")
+    spread_row("codes of the logic on kit cells against d_cosim, differing", vddl["code_mismatches"], "codes", 0,
+               limit(rows, "logic_codes"), f"{label}, logic on kit cells, power, sign-off run")
     spread_row("DNL of the array's simulated bit weights", array_dnl, "LSB", 3, limit(rows, "dac_dnl"),
                "extracted, dac, sign-off run of the array")
     least, _, greatest = spread(array_samples)
@@ -722,21 +735,23 @@ def wake_section(sheet, names, wake, label):
         "## Wake-up",
         "",
         "The wake bench powers the macro down with VCM and the top plates discharged, checks that every output and "
-        "switch control holds its reset level, and releases PD for codes 8 and 1015. The row case releases PD so "
-        "that the first track starts 1.00 us later, and its first conversion must read within the specification's "
-        "limit of its settled code. The earliest case releases PD so that the reset comes free just ahead of the "
-        f"synchroniser's first edge, which gives the shortest wake the logic allows ({label}, sign-off run).",
+        "switch control holds its reset level, and releases PD for codes 8 and 1015 at two phases. A probe run "
+        "measures the reset delay D and the clock's edges. The earliest phase releases PD so that the reset comes "
+        "free 3 ns before a rising edge, which then starts the synchroniser; the latest releases it so that the "
+        "reset comes free 3 ns after that edge, and the synchroniser starts one period later. Each run checks "
+        "from its own waveforms that it reached its phase. Every first conversion must read within the "
+        "specification's limit of its settled code, and the latest phase's first track must come within 1.00 us "
+        f"({label}, sign-off run). No phase gives a track exactly 1.00 us after release.",
         "",
     )
     rows = []
     for corner in names:
-        reset = [wake[key][corner] for key in ("row_8_reset_delay_ns", "row_1015_reset_delay_ns")]
-        rows.append([corner, number(max(reset) if present(*reset) else reset[0], 1),
-                     number(wake["delay_us"][corner], 3), number(wake["error_lsb"][corner], 0),
-                     number(wake["early_delay_us"][corner], 3), number(wake["early_error_lsb"][corner], 0)])
-    sheet.table(["corner", "release to reset release (ns)", "release to first track, row case (us)",
-                 "wake error, row case (LSB)", "release to first track, earliest (us)",
-                 "wake error, earliest (LSB)"], rows)
+        rows.append([corner, number(wake["probe_reset_delay_ns"][corner], 1),
+                     number(wake["early_delay_us"][corner], 3), number(wake["early_error_lsb"][corner], 0),
+                     number(wake["delay_us"][corner], 3), number(wake["late_error_lsb"][corner], 0)])
+    sheet.table(["corner", "release to reset release D (ns)", "release to first track, earliest (us)",
+                 "wake error, earliest (LSB)", "release to first track, latest (us)",
+                 "wake error, latest (LSB)"], rows)
 
 
 def block_name(block, cells):

@@ -176,18 +176,20 @@ def standby_figures(tables, start, stop):
     return lines
 
 
-POWER_COLUMNS = [*SUPPLY_COLUMNS, "valid", "tps", *[f"dout{bit}" for bit in range(BITS)]]
+POWER_COLUMNS = [*SUPPLY_COLUMNS, "valid", "tps", *[f"dout{bit}" for bit in range(BITS)], "vddl"]
 FRAME_CYCLES = 14
 
 
 class Power:
-    """Supply and reference power over whole frames, every code converted, and the window's first and last time."""
+    """Supply and reference power over whole frames, every code converted, the window's first and last time,
+    and VDDL's lowest point from the first frame's start to the end of the run."""
 
-    def __init__(self, supply, reference, codes, window=None):
+    def __init__(self, supply, reference, codes, window=None, vddl_low=None):
         self.supply = supply
         self.reference = reference
         self.codes = codes
         self.window = window
+        self.vddl_low = vddl_low
 
 
 def power_case(path, vdd, vref, period, frames):
@@ -207,17 +209,25 @@ def power_case(path, vdd, vref, period, frames):
             raise MeasurementError(f"frame from {begin:.4g} s lasts {(end - begin) / period:.2f} periods, not {FRAME_CYCLES}")
     supply = -average(time, table["ivdd"], window[0], window[-1]) * vdd
     reference = -average(time, table["ivref"], window[0], window[-1]) * vref
-    return Power(supply, reference, [code for _, code in conversions(table, vdd, period)], (window[0], window[-1]))
+    vddl_low = min(value for moment, value in zip(time, table["vddl"]) if moment >= starts[0])
+    return Power(supply, reference, [code for _, code in conversions(table, vdd, period)], (window[0], window[-1]),
+                 vddl_low)
 
 
-def power_figures(gates, cosim):
-    """Figures of the gate view, once the d_cosim view has converted the same codes."""
-    if not gates.codes:
-        raise MeasurementError("no conversion to compare")
-    if gates.codes != cosim.codes:
-        raise MeasurementError(f"codes differ: kit cells {gates.codes}, d_cosim {cosim.codes}")
+def power_figures(gates, cosim, vdd):
+    """Figures of the gate view, the codes that differ from the d_cosim view's, and the gate view's VDDL droop.
+
+    A conversion that one view makes and the other does not counts as a mismatch.
+    """
+    if not gates.codes or not cosim.codes:
+        raise MeasurementError(f"no conversion to compare: kit cells {gates.codes}, d_cosim {cosim.codes}")
+    mismatches = sum(a != b for a, b in zip(gates.codes, cosim.codes)) + abs(len(gates.codes) - len(cosim.codes))
     lines = [f"code_{number} = {code}" for number, code in enumerate(gates.codes)]
+    lines += [f"cosim_code_{number} = {code}" for number, code in enumerate(cosim.codes)]
     lines += [
+        f"code_mismatches = {mismatches}",
+        f"vddl_low_v = {gates.vddl_low:.4f}",
+        f"vddl_droop_pct = {100 * (vdd - gates.vddl_low) / vdd:.2f}",
         f"vdd_uw = {gates.supply * 1e6:.4g}",
         f"vref_uw = {gates.reference * 1e6:.4g}",
         f"total_uw = {(gates.supply + gates.reference) * 1e6:.4g}",
@@ -226,10 +236,10 @@ def power_figures(gates, cosim):
     return lines
 
 
-WAKE_LOW = ["ready", "valid", *[f"dout{bit}" for bit in range(BITS)], "trk", "tps", "en", "clkc", "fast"]
+WAKE_LOW = ["ready", "valid", *[f"dout{bit}" for bit in range(BITS)], "trk", "tps", "en", "clkc", "fast", "clkg"]
 WAKE_HIGH = ["trkb", "enb"]
 WAKE_COLUMNS = ["pd", "rst", "valid", "ready", "tps", *[f"dout{bit}" for bit in range(BITS)],
-                "trk", "trkb", "en", "enb", "clkc", "fast"]
+                "trk", "trkb", "en", "enb", "clkc", "fast", "clkg"]
 
 
 def reset_violations(table, vdd, start, stop):
@@ -250,34 +260,71 @@ def reset_violations(table, vdd, start, stop):
     return found
 
 
+class Release:
+    """The power-down release of one wake run: PD's fall, the logic's reset release and the logic clock's edges."""
+
+    def __init__(self, table, vdd):
+        time = table["time"]
+        releases = crossings(time, table["pd"], vdd / 2, rising=False)
+        if len(releases) != 1:
+            raise MeasurementError(f"{len(releases)} power-down releases found, one expected")
+        self.moment = releases[0]
+        resets = [moment for moment in crossings(time, table["rst"], vdd / 2, rising=False) if moment > self.moment]
+        if not resets:
+            raise MeasurementError("no reset release after power-down release")
+        self.reset = resets[0]
+        self.reset_delay = self.reset - self.moment
+        # rising edges of the logic's clock; the clock is blocked in power-down
+        self.edges = [moment for moment in crossings(time, table["clkg"], vdd / 2, rising=True)
+                      if moment > self.moment]
+        after = [moment for moment in self.edges if moment > self.reset]
+        before = [moment for moment in self.edges if moment <= self.reset]
+        if not after:
+            raise MeasurementError("no logic clock edge after the reset release")
+        self.edge_after = after[0]
+        self.edge_before = before[-1] if before else None
+
+    def lead(self):
+        """Time by which the reset comes free before the next clock edge."""
+        return self.edge_after - self.reset
+
+    def lag(self):
+        """Time by which the reset comes free after the last clock edge, None if none came before it."""
+        return None if self.edge_before is None else self.reset - self.edge_before
+
+
+def wake_release(path, vdd):
+    """The release of a wake run that need not hold a conversion."""
+    return Release(read_table(path, WAKE_COLUMNS), vdd)
+
+
 class Wake:
     """One release from power-down, as measured."""
 
-    def __init__(self, delay, reset_delay, first, settled, violations):
+    def __init__(self, release, delay, track_edge, first, settled, violations):
+        self.release = release            # Release: PD, reset release and clock edges
         self.delay = delay                # release to the first track
-        self.reset_delay = reset_delay    # release to the logic's reset release
+        self.reset_delay = release.reset_delay
+        self.track_edge = track_edge      # the first track comes on this clock edge after the reset release, from 1
         self.first = first
         self.settled = settled
         self.violations = violations
 
 
 def wake_case(path, vdd, period, settle=50e-9):
-    """The release of one wake run, its first and settled (last) codes and reset faults."""
+    """The release of one wake run, its first track, its first and settled (last) codes and reset faults."""
     table = read_table(path, WAKE_COLUMNS)
+    release = Release(table, vdd)
     time = table["time"]
-    releases = crossings(time, table["pd"], vdd / 2, rising=False)
-    if len(releases) != 1:
-        raise MeasurementError(f"{len(releases)} power-down releases found, one expected")
-    release = releases[0]
-    resets = [moment for moment in crossings(time, table["rst"], vdd / 2, rising=False) if moment > release]
-    tracks = [moment for moment in crossings(time, table["trk"], vdd / 2, rising=True) if moment > release]
-    if not resets or not tracks:
-        raise MeasurementError("no reset release or no track after power-down release")
+    tracks = [moment for moment in crossings(time, table["trk"], vdd / 2, rising=True) if moment > release.moment]
+    if not tracks:
+        raise MeasurementError("no track after power-down release")
+    edges = [moment for moment in release.edges if release.reset < moment <= tracks[0]]
     codes = [code for _, code in conversions(table, vdd, period)]
     if len(codes) < 2:
         raise MeasurementError(f"{len(codes)} conversions after release, at least two expected")
-    violations = reset_violations(table, vdd, settle, release)
-    return Wake(tracks[0] - release, resets[0] - release, codes[0], codes[-1], violations)
+    violations = reset_violations(table, vdd, settle, release.moment)
+    return Wake(release, tracks[0] - release.moment, len(edges), codes[0], codes[-1], violations)
 
 
 def main(argv=None):

@@ -1,7 +1,8 @@
 """Power bench: three conversions at 200 kS/s with the logic on kit cells, and again in d_cosim.
 
-d_cosim draws no current, so its run gives the analog part alone, and its
-codes must equal those of the kit cells for the figure to count.
+d_cosim draws no current, so its run gives the analog part alone. The bench
+prints how many of the kit cells' codes differ from d_cosim's, and how far
+VDDL falls below VDD in the kit-cell run, as figures of their own.
 """
 
 import os
@@ -21,7 +22,7 @@ def main():
     try:
         tables = run_cases(TEMPLATE, {"gates": {}, "cosim": {}}, views={"cosim": "cosim"})
         runs = {name: measure.power_case(table, vdd, vref, PERIOD, FRAMES) for name, table in tables.items()}
-        lines = measure.power_figures(runs["gates"], runs["cosim"])
+        lines = measure.power_figures(runs["gates"], runs["cosim"], vdd)
     except measure.MeasurementError as error:
         print(f"power: {error}", file=sys.stderr)
         return 1

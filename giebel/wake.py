@@ -1,10 +1,13 @@
-"""Wake bench: power-down, then release at two phases for codes 8 and 1015.
+"""Wake bench: power-down, then release at the earliest and the latest phase for codes 8 and 1015.
 
-The row cases release PD so that the first track comes exactly 1.00 us
-later. The early cases then release PD so that the logic's reset comes
-free 20 ns before the clock edge that starts the synchroniser, by the
-reset delay the row cases measured, which gives the shortest wake the
-design allows.
+The logic's first track comes on the second rising clock edge after its
+reset comes free, so the release-to-track delay runs from T + D to 2T + D,
+D being the reset delay. A probe run releases PD once and measures D and
+the logic clock's edges. The cases then release PD so that the reset comes
+free just before one of those edges (earliest phase: that edge starts the
+synchroniser) and just after it (latest phase: the next edge does). Each
+case checks from its own waveforms that its reset came free on the side
+of the edge it was set for.
 """
 
 import os
@@ -15,44 +18,94 @@ from giebel.cases import ROOT, run_cases
 
 PERIOD = 1 / 2.8e6
 CODES = (8, 1015)
-FIRST_TRACK_EDGE = 5.5 * PERIOD
-SYNCHRONISER_EDGE = 3.5 * PERIOD
-EARLY_MARGIN = 20e-9
 TEMPLATE = ROOT / "benches" / "wake.sp"
 
+PROBE_RELEASE = 0.4e-6
+PROBE_STOP = 2.0e-6
+# the cases release PD about 1 us after the start, so that the power-down check has a long window
+TARGET_AFTER = 1.2e-6
+# the reset comes free this long before or after the target edge; the rst and clock edges take under 1 ns
+MARGIN = 3e-9
+# a case whose reset comes free more than this from its target edge did not reach its phase
+PHASE_TOLERANCE = 2 * MARGIN
+EDGE_TOLERANCE = 1e-9
 
-def simulate(prefix, releases, vdd):
-    cases = {f"{prefix}_{code}": {"wake_release": releases[code], "wake_code": code} for code in CODES}
-    tables = run_cases(TEMPLATE, cases)
-    return {name: measure.wake_case(table, vdd, PERIOD) for name, table in tables.items()}
+
+def probe():
+    table = run_cases(TEMPLATE, {"probe": {"wake_release": f"{PROBE_RELEASE:.6e}",
+                                           "wake_stop": f"{PROBE_STOP:.6e}"}})["probe"]
+    return measure.wake_release(table, float(os.environ["SIGNOFF_VDD"]))
+
+
+def releases(found):
+    """PD release of each phase, from the probe's reset delay and its first clock edge after TARGET_AFTER."""
+    targets = [moment for moment in found.edges if moment >= TARGET_AFTER]
+    if not targets:
+        raise measure.MeasurementError(f"the probe shows no clock edge after {TARGET_AFTER:.3g} s")
+    edge = targets[0]
+    return edge, {"early": edge - found.reset_delay - MARGIN, "late": edge - found.reset_delay + MARGIN}
+
+
+def phase_error(phase, wake, edge):
+    """Why the case's reset did not come free on its side of the target edge, or None."""
+    release = wake.release
+    if phase == "early":
+        if abs(release.edge_after - edge) > EDGE_TOLERANCE or release.lead() > PHASE_TOLERANCE:
+            return f"reset free {release.lead() * 1e9:.2f} ns before the edge at {release.edge_after:.6e} s"
+        return None
+    lag = release.lag()
+    if lag is None or abs(release.edge_before - edge) > EDGE_TOLERANCE or lag > PHASE_TOLERANCE:
+        return f"reset free {'no' if lag is None else f'{lag * 1e9:.2f} ns'} after the edge before it"
+    return None
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        rows = simulate("row", {code: f"{FIRST_TRACK_EDGE - 1.00e-6:.6e}" for code in CODES}, vdd)
-        releases = {code: SYNCHRONISER_EDGE - rows[f"row_{code}"].reset_delay - EARLY_MARGIN for code in CODES}
-        early = simulate("early", {code: f"{moment:.6e}" for code, moment in releases.items()}, vdd)
+        found = probe()
+        edge, moments = releases(found)
+        cases = {f"{phase}_{code}": {"wake_release": f"{moment:.6e}", "wake_code": code}
+                 for phase, moment in moments.items() for code in CODES}
+        tables = run_cases(TEMPLATE, cases)
+        wakes = {name: measure.wake_case(table, vdd, PERIOD) for name, table in tables.items()}
     except measure.MeasurementError as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
 
+    print(f"probe_reset_delay_ns = {found.reset_delay * 1e9:.1f}")
+    print(f"target_edge_us = {edge * 1e6:.4f}")
     faults = 0
-    for name, wake in {**rows, **early}.items():
+    phases_missed = 0
+    for name, wake in wakes.items():
+        phase = name.split("_")[0]
+        release = wake.release
         print(f"{name}_delay_us = {wake.delay * 1e6:.4f}")
         print(f"{name}_reset_delay_ns = {wake.reset_delay * 1e9:.1f}")
+        if phase == "early":
+            print(f"{name}_reset_lead_ns = {release.lead() * 1e9:.2f}")
+        else:
+            print(f"{name}_reset_lag_ns = {release.lag() * 1e9:.2f}" if release.lag() is not None
+                  else f"{name}_reset_lag_ns = none")
+        print(f"{name}_track_edge = {wake.track_edge}")
         print(f"{name}_first = {wake.first}")
         print(f"{name}_settled = {wake.settled}")
+        if problem := phase_error(phase, wake, edge):
+            print(f"wake: {name}: {problem}, not the {phase} phase", file=sys.stderr)
+            phases_missed += 1
         for violation in wake.violations:
             print(f"wake: {name}: {violation} during power-down", file=sys.stderr)
         faults += len(wake.violations)
 
-    print(f"error_lsb = {max(abs(wake.first - wake.settled) for wake in rows.values())}")
-    print(f"early_error_lsb = {max(abs(wake.first - wake.settled) for wake in early.values())}")
-    print(f"delay_us = {max(wake.delay for wake in rows.values()) * 1e6:.4f}")
-    print(f"early_delay_us = {min(wake.delay for wake in early.values()) * 1e6:.4f}")
+    early = [wake for name, wake in wakes.items() if name.startswith("early")]
+    late = [wake for name, wake in wakes.items() if name.startswith("late")]
+    print(f"error_lsb = {max(abs(wake.first - wake.settled) for wake in wakes.values())}")
+    print(f"early_error_lsb = {max(abs(wake.first - wake.settled) for wake in early)}")
+    print(f"late_error_lsb = {max(abs(wake.first - wake.settled) for wake in late)}")
+    print(f"delay_us = {max(wake.delay for wake in late) * 1e6:.4f}")
+    print(f"early_delay_us = {min(wake.delay for wake in early) * 1e6:.4f}")
     print(f"reset_faults = {faults}")
-    return 1 if faults else 0
+    print(f"phases_missed = {phases_missed}")
+    return 1 if faults or phases_missed else 0
 
 
 if __name__ == "__main__":

@@ -19,8 +19,10 @@ module sar_ctrl (
     localparam logic [9:0] MSB = 10'b1000000000;
 
     logic [1:0] release_sync;
+    logic       running;     // second synchroniser stage, high from the first track on
     logic [3:0] cycle;
     logic [3:0] cycle_next;
+    logic       holding;     // past the track of the present frame
     logic       sampled;     // top plates opened, half a cycle before trk falls
     logic       converting;
     logic [9:0] pointer;
@@ -35,21 +37,26 @@ module sar_ctrl (
         else
             release_sync <= {release_sync[0], 1'b1};
 
+    assign running = release_sync[1];
+
     // FRAME SEQUENCE
-    // The counter rests at its last value, so the first edge with the
-    // synchroniser released wraps it to zero and starts a frame.
+    // The counter rests at the first track cycle, so the edge that releases the second
+    // synchroniser stage starts a frame. No register reads the first stage.
     always_ff @(posedge clk or posedge rst)
         if (rst) begin
-            cycle   <= LAST_CYCLE;
-            trk     <= 1'b0;
-            ready   <= 1'b0;
+            cycle   <= 4'd0;
+            holding <= 1'b0;
             settled <= 1'b0;
-        end else if (release_sync[1]) begin
+        end else if (running) begin
             cycle   <= cycle_next;
-            trk     <= cycle_next <= 4'd2;
-            ready   <= 1'b1;
+            holding <= cycle_next > 4'd2;
             settled <= settled | (cycle_next == 4'd2);
         end
+
+    // running rises alone at the release edge and holding moves only while running is
+    // steady, so neither gate can glitch.
+    assign trk   = running & ~holding;
+    assign ready = running;
 
     // Both inputs change on opposite clock edges, so the gate cannot glitch.
     assign tps = trk & ~sampled;

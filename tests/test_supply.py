@@ -59,9 +59,10 @@ PERIOD = 1 / 2.8e6
 FRAME = 14 * PERIOD
 
 
-def power_table(path, ivdd, ivref, codes, vdd=1.2, frame=FRAME, step=5e-9, doubled_after=None):
+def power_table(path, ivdd, ivref, codes, vdd=1.2, frame=FRAME, step=5e-9, doubled_after=None, dips=()):
     """A frame starts every frame seconds with tps high for 2.5 periods; VALID rises 13.5 periods in
-    and DOUT holds the frame's code from then on. The first frame starts at 1.25 us."""
+    and DOUT holds the frame's code from then on. The first frame starts at 1.25 us. VDDL sits at VDD
+    but at each (time, level) of dips, for one step."""
     rows, first = [], 1.25e-6
     stop = first + len(codes) * frame + 0.2e-6
     for index in range(int(stop / step) + 1):
@@ -73,7 +74,8 @@ def power_table(path, ivdd, ivref, codes, vdd=1.2, frame=FRAME, step=5e-9, doubl
         done = number if inside >= 13.5 * PERIOD else number - 1
         code = codes[done] if 0 <= done < len(codes) else 0
         scale = 2.0 if doubled_after is not None and time >= doubled_after else 1.0
-        values = [ivdd * scale, ivref, 0.0, valid, tps, *[vdd * (code >> bit & 1) for bit in range(10)]]
+        vddl = next((level for moment, level in dips if abs(time - moment) < step / 2), vdd)
+        values = [ivdd * scale, ivref, 0.0, valid, tps, *[vdd * (code >> bit & 1) for bit in range(10)], vddl]
         rows.append(" ".join(f"{time:.9e} {value:.9e}" for value in values))
     path.write_text("\n".join(rows) + "\n")
     return path
@@ -119,21 +121,34 @@ def test_power_needs_enough_frames(tmp_path):
 
 
 def test_power_figures_when_codes_agree():
-    gates = measure.Power(12e-6, 1.8e-6, [722, 137])
-    cosim = measure.Power(9e-6, 1.8e-6, [722, 137])
-    assert measure.power_figures(gates, cosim) == [
-        "code_0 = 722", "code_1 = 137", "vdd_uw = 12", "vref_uw = 1.8", "total_uw = 13.8", "analog_uw = 10.8"]
+    gates = measure.Power(12e-6, 1.8e-6, [722, 137], vddl_low=1.14)
+    cosim = measure.Power(9e-6, 1.8e-6, [722, 137], vddl_low=1.2)
+    assert measure.power_figures(gates, cosim, 1.2) == [
+        "code_0 = 722", "code_1 = 137", "cosim_code_0 = 722", "cosim_code_1 = 137", "code_mismatches = 0",
+        "vddl_low_v = 1.1400", "vddl_droop_pct = 5.00", "vdd_uw = 12", "vref_uw = 1.8", "total_uw = 13.8",
+        "analog_uw = 10.8"]
 
 
-def test_power_fails_when_codes_differ_in_either_view():
-    for gates, cosim in (([722, 137], [722, 136]), ([722, 136], [722, 137]), ([722], [722, 137])):
-        with pytest.raises(measure.MeasurementError, match="codes differ"):
-            measure.power_figures(measure.Power(1e-6, 0.0, gates), measure.Power(1e-6, 0.0, cosim))
+@pytest.mark.parametrize("gates, cosim, mismatches", [
+    ([722, 137], [722, 136], 1), ([721, 136], [722, 137], 2), ([722], [722, 137], 1), ([722, 137, 5], [722], 2)])
+def test_power_counts_codes_that_differ_in_either_view(gates, cosim, mismatches):
+    lines = measure.power_figures(measure.Power(1e-6, 0.0, gates, vddl_low=1.2),
+                                  measure.Power(1e-6, 0.0, cosim, vddl_low=1.2), 1.2)
+    assert f"code_mismatches = {mismatches}" in lines
 
 
 def test_power_fails_without_conversions():
-    with pytest.raises(measure.MeasurementError):
-        measure.power_figures(measure.Power(1e-6, 0.0, []), measure.Power(1e-6, 0.0, []))
+    for gates, cosim in (([], []), ([722], []), ([], [722])):
+        with pytest.raises(measure.MeasurementError):
+            measure.power_figures(measure.Power(1e-6, 0.0, gates, vddl_low=1.2),
+                                  measure.Power(1e-6, 0.0, cosim, vddl_low=1.2), 1.2)
+
+
+def test_power_vddl_low_from_the_first_frame_on(tmp_path):
+    # a dip before the first frame (the release) does not count; the deepest one after it does
+    table = power_table(tmp_path / "t.txt", -10e-6, 0.0, [1, 2, 3, 4, 5],
+                        dips=[(0.5e-6, 0.3), (2e-6, 1.15), (9e-6, 1.1), (16e-6, 1.13)])
+    assert measure.power_case(table, 1.2, 0.9, PERIOD, 3).vddl_low == pytest.approx(1.1)
 
 
 def test_power_missing_table(tmp_path):

@@ -6,9 +6,14 @@ VDD = 1.2
 PERIOD = 1 / 2.8e6
 
 
-def wake_table(path, release=2e-6, delay=1e-6, codes=(9, 8), faults=(), reset_delay=80e-9):
-    """PD released at release; frames from release + delay, VALID at 13.5T of each."""
-    step = PERIOD / 10
+def clock(time, edge):
+    """A logic clock that rises at edge + kT and stays high for T/2."""
+    return VDD if (time - edge) % PERIOD < PERIOD / 2 else 0.0
+
+
+def wake_table(path, release=2e-6, delay=1e-6, codes=(9, 8), faults=(), reset_delay=80e-9, step=PERIOD / 10,
+               edge=PERIOD / 2):
+    """PD released at release; frames from release + delay, VALID at 13.5T of each; the clock runs once powered."""
     track = release + delay
     rows = []
     count = int((track + len(codes) * 14 * PERIOD + PERIOD) / step)
@@ -22,6 +27,7 @@ def wake_table(path, release=2e-6, delay=1e-6, codes=(9, 8), faults=(), reset_de
             levels[name] = VDD
         levels["pd"] = 0.0 if powered else VDD
         levels["rst"] = 0.0 if time >= release + reset_delay else VDD
+        levels["clkg"] = clock(time, edge) if powered else 0.0
         if frame >= 0:
             levels["trk"] = VDD if phase < 3 * PERIOD else 0.0
             levels["trkb"] = VDD - levels["trk"]
@@ -53,7 +59,49 @@ def test_wake_delays_follow_release(tmp_path):
     assert wake.reset_delay == pytest.approx(150e-9, abs=PERIOD / 10)
 
 
-@pytest.mark.parametrize("name", ["ready", "valid", "dout9", "trk", "clkc", "fast", "trkb", "enb"])
+def test_wake_reset_phase_against_the_clock(tmp_path):
+    # the reset comes free 3 ns before the clock edge at 8.5T, and the track two edges later
+    release = 8.5 * PERIOD - 80e-9 - 3e-9
+    wake = measure.wake_case(wake_table(tmp_path / "w.txt", release=release, delay=80e-9 + 3e-9 + PERIOD + 1e-9,
+                                        step=0.5e-9), VDD, PERIOD)
+    assert wake.release.lead() == pytest.approx(3e-9, abs=1e-9)
+    assert wake.release.edge_after == pytest.approx(8.5 * PERIOD, abs=1e-9)
+    # the edge before came while PD was still high, so the clock gate blocked it
+    assert wake.release.lag() is None
+    assert wake.track_edge == 2
+
+
+def test_wake_reset_just_after_an_edge(tmp_path):
+    release = 8.5 * PERIOD - 80e-9 + 3e-9
+    wake = measure.wake_case(wake_table(tmp_path / "w.txt", release=release, delay=80e-9 - 3e-9 + 2 * PERIOD + 1e-9,
+                                        step=0.5e-9), VDD, PERIOD)
+    assert wake.release.lag() == pytest.approx(3e-9, abs=1e-9)
+    assert wake.release.edge_before == pytest.approx(8.5 * PERIOD, abs=1e-9)
+    assert wake.track_edge == 2
+
+
+def test_wake_probe_needs_no_conversion(tmp_path):
+    release = measure.wake_release(wake_table(tmp_path / "w.txt", codes=()), VDD)
+    assert release.reset_delay == pytest.approx(80e-9, abs=PERIOD / 10)
+    assert all(edge > release.moment for edge in release.edges)
+    assert len(release.edges) >= 2
+
+
+def test_wake_needs_a_clock_after_the_reset(tmp_path):
+    table = wake_table(tmp_path / "w.txt")
+    names = ["time", *measure.WAKE_COLUMNS]
+    column = 2 * names.index("clkg") - 1
+    rows = []
+    for line in table.read_text().splitlines():
+        fields = line.split()
+        fields[column] = f"{0.0:.6e}"
+        rows.append(" ".join(fields))
+    table.write_text("\n".join(rows) + "\n")
+    with pytest.raises(measure.MeasurementError, match="clock"):
+        measure.wake_case(table, VDD, PERIOD)
+
+
+@pytest.mark.parametrize("name", ["ready", "valid", "dout9", "trk", "clkc", "fast", "trkb", "enb", "clkg"])
 def test_wake_flags_a_control_off_its_reset_level(tmp_path, name):
     violations = measure.wake_case(wake_table(tmp_path / "w.txt", faults=(name,)), VDD, PERIOD).violations
     assert len(violations) == 1 and violations[0].startswith(name)

@@ -317,14 +317,14 @@ module sar_ctrl_tb;
         if (release_pending && !rst) begin
             if (rising)
                 release_edges++;
-            if (release_edges < 3) begin
+            if (release_edges < 2) begin
                 if (trk || ready)
-                    fail($sformatf("trk or READY high after %0d rising edges from release, expected after 3", release_edges));
+                    fail($sformatf("trk or READY high after %0d rising edges from release, expected after 2", release_edges));
                 if (settled || d != 10'd0 || dout != 10'd0 || valid)
                     fail("an output left its reset level before the first track");
             end else begin
                 if (!trk || !ready)
-                    fail("trk or READY not high on the third rising edge after release");
+                    fail("trk or READY not high on the second rising edge after release");
                 release_pending = 0;
             end
         end
