@@ -8,7 +8,8 @@ what shows it. A run named here is schematic unless it says otherwise.
 Rows 12 to 14 were found in simulation while the first cut was built. Rows R1
 to R8 come from a review of the first circuit, which read every file and ran
 two conversions with their inner nodes saved at the slow and fast corners, and
-from a reading of the plan for the remaining work.
+from a reading of the plan for the remaining work. Rows R9 and R10 come from a
+review of the whole design after the specification was met.
 
 .. list-table::
    :header-rows: 1
@@ -44,11 +45,11 @@ from a reading of the plan for the remaining work.
      - Wake timing: the first track came 1.07 to 1.43 us after release, and
        VCM took 1.3 us to recover from a long power-down.
      - major
-     - First track on the third rising edge after reset release. A 10 kOhm
-       fast-start section drives VCM from release on.
-     - wake bench at every corner, releasing 1.00 us before the first
-       track and at the early phase; it prints the measured delays (1.0007
-       to 1.0010 us, and 0.781 to 0.884 us early).
+     - First track on the third rising edge after reset release, later
+       moved to the second (R9). A 10 kOhm fast-start section drives VCM
+       from release on.
+     - wake bench at every corner, now at the earliest and the latest
+       release phase (R9).
    * - 4
      - Sampling-gate dead zone at ss, 1.08 V, -40 C: VTN + VTP exceeds VDD
        and Ron peaks above 1.4 kOhm at mid-range.
@@ -159,6 +160,7 @@ from a reading of the plan for the remaining work.
      - step bench at every corner (residue 0.011 LSB at slow on the
        extracted array), and the codes bench in the new order at every
        corner and over the mismatch samples in CI.
+   * - R2
      - The specification asks for LU.b and the spacing beside wide lines on
        Metal1 to Metal5 and TopMetal2 to be measured by a script of the
        project's own as well, and none existed.
@@ -228,3 +230,41 @@ from a reading of the plan for the remaining work.
        slow corner for its own layout.
      - the standby and power benches, and the flow bench, in the sign-off
        run build/signoff/giebel_sar (153.8 nA, 16.58 uW, 0 violations).
+   * - R9
+     - Wake latency: the first track came on the third rising edge after the
+       logic's reset fell, and that reset falls a delay D after PD (about
+       150 ns at slow). The first track came 2T + D to 3T + D after
+       release, 0.86 to 1.22 us at slow, so for most release phases at slow
+       no conversion could start within 1 us. The wake bench released at
+       one phase only, and the datasheet's range left D out.
+     - major
+     - The frame starts on the edge at which the synchroniser's second flop
+       releases; both flops stay and no register reads the first. The
+       first track now comes T + D to 2T + D after release. The wake bench
+       measures D and the clock edges in a probe run and releases at the
+       earliest and the latest phase, for codes 8 and 1015. The project row
+       wake_latency takes the latest delay, at most 1.00 us at every
+       corner. The planted fault frame_one_edge_late starts the frame one
+       edge late.
+     - wake bench and wake_latency row at every corner in the sign-off run
+       build/signoff/giebel_sar (latest delay 0.874 us at slow, first
+       conversion exact at both phases); the rtl bench's release check on
+       the second edge, which finds 8 failures with the planted fault;
+       doc/design_notes.md, section Wake latency.
+   * - R10
+     - The whole circuit with the logic on kit cells: ngspice stopped at the
+       reset release's Schmitt trigger at slow with 'timestep too small', so
+       no conversion on kit cells had run at slow; and VDDL dipped at every
+       clock edge to 0.907 V at slow (16%) and by 25% at fast, with the
+       drivers' P-leg gates on VDDL only 0.18 V above VREF at slow.
+     - major
+     - The power bench keeps the solver off the trip with breakpoints every
+       0.1 ns over the release window, which is numerics only. The VDDL
+       decap is a 19.8 pF PMOS in inversion in place of 0.5 pF of MIM. The
+       power bench runs at every corner and prints the codes that differ
+       from d_cosim and the VDDL droop; the project rows logic_codes and
+       vddl_droop judge them.
+     - power bench, logic_codes and vddl_droop rows at every corner in the
+       sign-off run build/signoff/giebel_sar (codes 722, 137 and 886 in
+       both views; droop 2.57% at slow, 2.87% at typ, 4.32% at fast);
+       doc/design_notes.md, section VDDL droop.

@@ -32,14 +32,17 @@ The standby and power benches run the SAR logic as its synthesised netlist on th
 
 | cells | count |
 |---|---|
-| sg13g2_dfrbpq_1 | 42 |
-| sg13g2_nor2_1, sg13g2_a21oi_1 | 20 each |
-| sg13g2_inv_1 | 9 |
-| sg13g2_mux2_1 | 8 |
-| other gates, one tie cell, one buffer | 33 |
-| all | 132 cells, 1866 MOS, 2901 um2 of cell area |
+| sg13g2_dfrbpq_1 | 41 |
+| sg13g2_nor2_1 | 20 |
+| sg13g2_mux2_1 | 19 |
+| sg13g2_nor2b_1 | 12 |
+| sg13g2_a21oi_1 | 6 |
+| other gates, one tie cell, one buffer | 23 |
+| all | 121 cells, 1856 MOS, 2865 um2 of cell area |
 
-Every input of the cells used here drives gates only, so an input held at VDD while VDDL is at VSS (rst and comp in power-down) finds no diffusion to forward-bias. One inverter takes rst for all 42 flops and one takes the clock for the 30 falling-edge flops, so sar_io sees one gate on rst and nine flops and an inverter on clkg.
+The counts are those of `make logic` on the present rtl/sar_ctrl.sv (build/logic/synth.log, and the MOS count from the kit's cell netlists). The first cut, whose frame started one edge later through a trk and a READY register, had 42 flops and 132 cells.
+
+Every input of the cells used here drives gates only, so an input held at VDD while VDDL is at VSS (rst and comp in power-down) finds no diffusion to forward-bias. One inverter takes rst for all 41 flops and one takes the clock for the 33 falling-edge flops, so sar_io sees one gate on rst and eight flops and an inverter on clkg.
 
 ### Two views of one netlist
 
@@ -89,7 +92,7 @@ The logic and its clock therefore take about 3.7 uW at typ. The standby split at
 
 ### Inner nodes in operation
 
-The converter on kit cells was run with its inner nodes saved at the fast corner for two conversions (build/work/logic/nodes_fast, 2 ns steps, 11.3 us) and at the slow corner through release and the first track (build/work/logic/nodes_slow_fine, 0.2 ns steps, 2.2 us). At 2 ns steps the slow run stopped at the reset release like the typ run (build/work/logic/nodes_slow), so no conversion on kit cells was read at the slow corner.
+The converter on kit cells was run with its inner nodes saved at the fast corner for two conversions (build/work/logic/nodes_fast, 2 ns steps, 11.3 us) and at the slow corner through release and the first track (build/work/logic/nodes_slow_fine, 0.2 ns steps, 2.2 us). At 2 ns steps the slow run stopped at the reset release like the typ run (build/work/logic/nodes_slow), so no conversion on kit cells was read at the slow corner then. These runs had 0.5 pF of MIM on VDDL; the section VDDL droop below reads the present circuit at slow and fast.
 
 | reading | slow | fast |
 |---|---|---|
@@ -102,7 +105,7 @@ The converter on kit cells was run with its inner nodes saved at the fast corner
 | top plates against VCM at sampling | -0.10 and +0.38 mV (first) | +0.02 and +1.95 mV (first), +1.31 and +0.78 mV (second) |
 
 - Every residue had settled well before its decision, and each decision went the way of its residue down to 0.66 mV.
-- VDDL dips at every clock edge for about 2 ns, by 16% at slow and 25% at fast, while the logic's clock tree and the driver gate stages charge from the 18 um by 18 um decap behind the header. The codes come out right, but a larger VDDL decap would be a cheap margin.
+- VDDL dipped at every clock edge for about 2 ns, by 16% at slow and 25% at fast, while the logic's clock tree and the driver gate stages charged from the 18 um by 18 um decap behind the header. The codes came out right; the MOS decap of the section VDDL droop replaced it.
 - While VDDL ramps up at release, the flop outputs rise to about 0.4 V for 2 ns at slow before the reset holds them. en is held low by sar_io then, so the drivers stay off, and no output pin moved (below 0.1 mV).
 - clkg rises before VDDL when PD falls in the high phase of CLK. It reaches only gates in the logic.
 - No logic node or output crossed a rail by more than 65 mV (comp at the release edge). At fast, bit line 5 dipped to -0.17 V for a few ns at some trial edges, which is the driver and array and not the logic.
@@ -110,7 +113,8 @@ The converter on kit cells was run with its inner nodes saved at the fast corner
 ### Failures met on the way
 
 - The first generated netlist included the kit's cell file itself. With the deck including it as well, every cell would have been defined twice. The netlist now leaves the include to the deck.
-- The power run on kit cells stopped at typ with 'timestep too small' at 0.28 us, where the reset release's Schmitt trigger switches, about 80 ns after PD falls. The d_cosim view passes the same point. Holding the logic's rst input at VDD made the failure go away, while 20 fF or 200 Ohm on rst, Gear order 1, trapezoidal integration, Sparse instead of KLU, itl4 = 50, trtol = 1, gmin = 1e-10, abstol = 1e-10, reltol = 1e-3, vntol = 1e-4 at 10 ns steps and 100 pF on the VDD pin did not (runs build/work/logic/all_*_typ). Steps of at most 0.2 ns passed, and so did vntol = 1e-5 at 2 ns steps, which power.sp now uses. The same setting failed at 3, 5 and 10 ns steps, so the bench passes this point by a narrow margin, and a change elsewhere in the circuit can stop it again. The cause was not found.
+- The power run on kit cells stopped at typ with 'timestep too small' at 0.28 us, where the reset release's Schmitt trigger switches, about 80 ns after PD falls. The d_cosim view passes the same point. Holding the logic's rst input at VDD made the failure go away, while 20 fF or 200 Ohm on rst, Gear order 1, trapezoidal integration, Sparse instead of KLU, itl4 = 50, trtol = 1, gmin = 1e-10, abstol = 1e-10, reltol = 1e-3, vntol = 1e-4 at 10 ns steps and 100 pF on the VDD pin did not (runs build/work/logic/all_*_typ). Steps of at most 0.2 ns passed, and so did vntol = 1e-5 at 2 ns steps, which power.sp used for a while. The same setting failed at 3, 5 and 10 ns steps, and at the slow corner it never passed (build/work/logic/nodes_slow), so no conversion on kit cells ran at slow. The solver took a 2 ns step across the trip and Newton did not recover. power.sp now keeps the solver off the trip with breakpoints every 0.1 ns from 0.22 to 0.42 us, from a pulse source that drives only a 1 MOhm resistor; rst then falls in 0.32 ns from 90% to 10% at slow, with one crossing of VDD/2 and no bounce (build/work/r2/droop_slow), and the bench converts at all three corners. Breakpoints from a pulse of zero width did not help, because ngspice 45 gave them only for its first few periods.
+- Three changes of the power deck's solver were tried to shorten its run on kit cells, which is the longest of the sign-off (scratch copies of the slow deck to 3 us, one thread each, not kept): a maximum step of 5 ns in place of 2 ns stopped with 'timestep too small' at a clock edge (0.54 us at slow, 2.68 us at typ); trtol = 20, chgtol = 1e-13, and both together each stopped the run at 0.21 us without a message; KLU in place of Sparse ran the 3 us in 462 s against 519 s. None is used: the first two fail, and the third saves about 11% of the run, which did not justify a new set of runs at every corner.
 - The kit cells add 1866 PSP devices to the circuit, and a time point of the whole circuit took about 88 ms with them against 14 ms in d_cosim. Four conversions at 0.5 ns steps and three at 1 ns steps each ran past the bench's 20 minutes (build/work/logic/power_typ_2, power_typ_3), so the bench converts three at 2 ns steps and averages the last two. power_typ_4 still took 23.5 CPU minutes on kit cells and 4.3 on d_cosim, against a target of about 15 minutes.
 
 ### Power-down current below 100 nA
@@ -134,3 +138,74 @@ None of the attempts is kept. The last one misses the row on the present blocks,
 With the codes bench in its present order (code 8 right after code 1015), code 8 read 7 at the fast corner, with the first-cut top-plate switch and with the present one alike (schematic, build/work/sample/codes_fast_before and codes_fast; extracted array, build/runs/codes_fast_ext). The inner nodes showed the cause. At ff, 1.32 V and 125 C the off bottom-plate gates leak about 1.5 uA a side from the input into the bit lines, about 0.7 uA of it into bp9, and the driver legs let the held lines sit 0.5 to 0.8 mV off VREF and VSS. That shrinks the DAC by about 0.15 % against the sampled input, which is 1.2 mV at the comparator near either end of the range, and more than the half LSB that a mid-code input has. The rising order of the first cut had converted code 8 first, where it happened to fall on the right side.
 
 We widened the legs of bits 9 to 6 to three times what settling needs (bit 9 now 12 um PMOS and 4.5 um NMOS in each stacked pair). The held lines now sit within 0.3 mV of their rail at fast, and code 8 converts exactly (build/runs/codes_fast_drv, extracted array). The legs below bit 6 stay at minimum size, because their weights leave their share of the error under 0.05 mV. The wider enables load en and enb more. The io_wake bench, which hangs sar_driver on sar_io, gives 1.05 ns and 1.16 ns edges for them at slow (build/runs/io_wake_slow).
+
+## Wake latency
+
+The first cut started the first track on the third rising clkg edge after the logic's reset fell. That reset falls a delay D after PD falls, set by the reset release in sar_io (about 150 ns at slow), so the first track came 2T + D to 3T + D after release, 0.86 to 1.22 us at slow: for most release phases at slow no conversion could start within the specification's 1 us. The wake bench did not see it, because it released at one phase only, 1.00 us before the third edge, and the datasheet and doc/rtl_notes.md gave 0.71 to 1.07 us, leaving D out.
+
+The frame now starts on the edge at which the synchroniser's second flop releases, the second rising edge after rst falls (rtl/sar_ctrl.sv, doc/rtl_notes.md). Both flops stay, and no register reads the first. The first track therefore comes T + D to 2T + D after release.
+
+The wake bench (giebel/wake.py) first runs a probe release, which measures D and the clkg edges at the corner. It then releases at the two ends of the phase range: the earliest, with the reset free 3 ns before a clkg edge, so that this edge already clocks the synchroniser, and the latest, with the reset free 3 ns after that edge. Each of the two is run for codes 8 and 1015. The bench checks that each release landed on its side of the edge, and prints every delay from release to the first track. The locked figure wake.error_lsb is the worst first-conversion error of the four cases, and the project row wake_latency takes the latest delay.
+
+| corner | D, probe | earliest, release to first track | latest | first-conversion error |
+|---|---|---|---|---|
+| typ | 96.0 ns | 0.457 us | 0.808 us | 0 LSB |
+| slow | 162.3 ns | 0.523 us | 0.874 us | 0 LSB |
+| fast | 60.4 ns | 0.421 us | 0.772 us | 0 LSB |
+
+All are schematic, with the extracted array and the logic in d_cosim, from the sign-off run build/signoff/giebel_sar on the present circuit with the 19.8 pF VDDL decap below. With the 9.9 pF decap tried first, D was 155.4 ns at slow and 54.4 ns at fast, and the latest delay 0.867 and 0.766 us (build/work/wake2_slow, wake2_fast).
+
+### Inner nodes at the earliest release
+
+VCM and the preamp's bias now have 0.36 us less between release and the first sampling. We ran the earliest case for code 8 at slow and fast with the inner nodes saved, from the wake bench's own decks to 6 us (build/work/r2/inner_slow with the present 19.8 pF VDDL decap, and build/work/inner2_fast with the 9.9 pF tried before it; copies of the bench's decks with more saved nodes, not a bench of the project). The same case at slow with 9.9 pF (build/work/inner2_slow) read the same to 0.1 mV.
+
+| reading | slow | fast |
+|---|---|---|
+| first track after release | 0.523 us | 0.415 us |
+| VCM at the sampling edge, against its value after the conversion | 0.4426 V against 0.4478 V | 0.4449 V against 0.4462 V |
+| top plates' difference at the sampling edge | 0.005 mV | -0.016 mV |
+| preamp bias vbp at the sampling edge, against after the conversion | 0.65136 V against 0.65140 V | 1.10224 V against 1.10235 V |
+| residue change over the last 20 ns before each decision | 0.015 mV at most where the residue was under 6 mV, 0.32 mV on a 38 mV residue | 0.02 mV at most below 410 mV |
+
+- VCM reaches its value about 0.2 us after release on the fast-start section, and the first track's bottom-plate step then pulls it down by 60 mV at slow. The fast start ends at settled, 2T after the first track, and VCM is 5.2 mV low at slow (1.3 mV at fast) when the top plates open. That is a common-mode error of both plates alike; their difference is 0.005 mV, and the first code was exact at both phases and both codes. The slow corner has the least margin here.
+- Every small residue had settled before its decision. The larger change at slow, 0.32 mV over the last 20 ns before the fifth decision (bit 5's trial, on a 38 mV residue), is a tail with a time constant of about 20 ns: the trial's step on the top plates kicks the held lines of the small bits, and their minimum legs restore them slowly (see the bit lines in the section VDDL droop). It leaves 0.1 to 0.2 mV, up to 0.1 LSB, at the decision, up to the whole of the driver's settling budget (0.1 LSB, meant to be met in 100 ns, here at 178 ns). At slow a code transition decided at bit 5 can therefore move by up to about 0.1 LSB. The codes and wake benches' inputs do not lie that close to a transition, so they cannot show it; it was noticed in this reading and not changed here.
+- The top plates go 0.15 V below VSS during the first trials of code 8, a full-scale input; at -40 C no junction conducts measurably at that level (doc/sample_notes.md gives the same for the lower plate).
+- In this view clkg and clkc rise up to 0.15 V above VDD at slow (0.09 V at fast) at clock edges where the d_cosim outputs switch, whose bridges are ideal sources with 50 ps edges. With the logic on kit cells (the VDDL droop runs below) clkg stays within 43 mV of VDD.
+- The bench starts the top plates at 0 V, as after a long power-down. While the blocks power up at release they are pushed below VSS, to -0.15 V at slow and -0.19 V at fast at the lowest, and they stay near -0.12 V until the first track resets them to VCM. The junctions of the top-plate switches are then forward-biased by less than 0.2 V, which passes nothing that the first track does not clear.
+
+## VDDL droop
+
+With the logic on kit cells, VDDL dipped for about 2 ns at every clock edge, to 0.907 V at slow (16%) and 0.990 V at fast (25%), with 0.5 pF of MIM (18 um by 18 um) behind the header (build/work/logic/nodes_slow_fine and nodes_fast, section Inner nodes in operation). The drivers' gate stages sit on VDDL, and the P legs' gates that hold a bit line low must stay above VREF less a threshold for those legs to stay off. At slow VREF is 0.9 V and VDDL 1.08 V, so a 16% dip takes those gates to VREF itself. In the review of the finished design (doc/design_review.rst, R10) a header twice as wide, simulated on a copy, lifted the dip by only 9 to 13 mV, because the charge of an edge, about 0.4 pC at slow, comes from the decap within a nanosecond, before the header can supply it; that run was not repeated here.
+
+VDDL is off in power-down, so a MOS decap there costs no standby current. The decap is a PMOS in inversion, gate on VSS and channel on VDDL, with L = 2 um, which keeps the channel's RC near 0.1 ns. Its gate leaks a fifth of what an NMOS of the same area does.
+
+| decap on VDDL | slow | typ | fast | run |
+|---|---|---|---|---|
+| 0.5 pF MIM | 16% (first track only) | | 25% | build/work/logic/nodes_slow_fine, nodes_fast |
+| 9.9 pF PMOS, 800 um2 | 4.50% | | 7.41%, over 5% | build/work/power_slow, power_fast |
+| 19.8 pF PMOS, 1600 um2 (kept) | 2.57% | 2.87% | 4.32% | build/work/r2/power_slow, power_typ, power_fast, and the same in the sign-off run build/signoff/giebel_sar |
+
+The droop is VDDL's lowest point below VDD from the first track to the third code, from the power bench (`signoff sim signoff/giebel_sar.toml power --corner CORNER`, schematic, extracted array, logic on kit cells); in every run of the last two rows the three codes (722, 137, 886) equal d_cosim's. 9.9 pF, the first size tried, missed 5% at fast, where an edge draws most charge, so the decap was doubled. MIM of 19.8 pF would take about 13200 um2.
+
+### Bit lines and driver gates at the worst edges
+
+The power deck was run again with the bit lines of bits 9, 8, 5 and 0, their driver gates and the logic's nodes saved, through the first conversion to 6.2 us, at slow and at fast (build/work/r2/droop_slow and droop_fast, copies of the bench's own deck with more saved nodes and a shorter stop; not a bench of the project). The readings below come from a short script outside the project.
+
+| reading | slow | fast |
+|---|---|---|
+| VDDL between edges | 1.080 V | 1.317 V (the logic's leakage at 125 C through the header) |
+| worst edge | falling, 5.715 us: the last decision, en falls, DOUT and VALID load | the same edge |
+| VDDL there, and when | 1.0552 V (2.3%), 1.7 ns after the edge | 1.2672 V (4.0%), 0.8 ns after the edge |
+| next worst | rising, 2.322 us (settled rises, no trial changes): 1.0559 V | falling, 5.358 us (bit 0 set): 1.2681 V |
+| best edge | 1.0636 V | 1.2796 V |
+| held bit lines at 2.322 us, where no trial changes | within 0.6 mV of their rail | within 2.8 mV |
+| held bit lines at 5.358 us, where bit 0 is set | moved by up to 3.3 mV, back within 0.1 mV 40 ns later | up to 5.0 mV, back within 0.1 mV |
+| P-leg gates held high, lowest at any edge | 1.032 V, 0.13 V above VREF (2.144 us, the first trial, VDDL at 1.059 V) | 1.254 V, 0.35 V above VREF (the same edge) |
+| gates held low, highest at any edge | 41 mV (the same edge) | 59 mV |
+
+- At every edge the P legs that hold a line low keep their gates at least 0.13 V above VREF at slow, where the 0.5 pF decap let VDDL, and the gates with it, fall to VREF.
+- At edges where a large trial changes, the top plates step and the held lines of the small bits move by up to 0.16 V through their capacitors. Their minimum legs restore them slowly at slow: bit line 5 fell 0.15 V at the bit 7 trial (3.215 us) and was back within 0.1 mV of VREF 162 ns later, 17 ns before the decision, while the top plates, which see it through bit 5's weight, were steady to 0.1 mV about 60 ns before the decision. That is the array and the driver, the same with either decap size (build/work/droop_slow, 9.9 pF).
+- At the end of each conversion en falls on the same edge as the last trial is cleared, so bit line 0 stops part way (0.76 V and 0.08 V at slow, 0.72 V and 0.11 V at fast) and floats with the others until the next track takes the bottom plates to the inputs. Nothing reads the array in that time.
+- At each track start VCM falls by up to 0.2 V at slow (to 0.25 V, about 10 ns after the edge) while the bottom plates step to the next input through the opened top plates, and bit lines 8 and 5 go up to 0.16 V above VREF, below VDD, for about 2 ns. The junctions this forward-biases conduct nothing measurable at 0.16 V, and VCM recovers well before sampling. This is the sampling network's behaviour and the same with either decap size.
+- The reset release's trip takes 0.32 ns from 90% to 10% of rst at slow and 0.18 ns at fast, with one crossing of VDD/2, in these runs with breakpoints over the release window.
+- With the larger decap VDDL rises in 31 to 35 ns after PD instead of 3 to 5 ns, and the reset release, which waits for VDDL, comes 12 to 14 ns later than with 0.5 pF (doc/io_notes.md). VDDL's charge, 21 pC at slow, is drawn from VDD over those 35 ns, about 0.6 mA on average and at most about 2 mA (VDD across the header's 0.5 kOhm at ss). In power-down the clamp takes VDDL below 10% of VDD 68 ns after PD rises at slow (a copy of the io_wake deck with a 400 ns PD pulse, build/work/clamp_slow).

@@ -1,6 +1,6 @@
 # SAR logic through the OpenROAD flow
 
-The SAR sequencer (rtl/sar_ctrl.sv, top sar_ctrl) is taken from RTL to a routed layout by the stock OpenROAD flow scripts (ORFS, $FLOW_HOME) on the ihp-sg13g2 platform. The design has 42 registers: the two-stage reset synchroniser, the cycle counter, trk, ready and settled on the rising edge, and sampled, converting, the pointer, the trial word d, dout and valid on the falling edge.
+The SAR sequencer (rtl/sar_ctrl.sv, top sar_ctrl) is taken from RTL to a routed layout by the stock OpenROAD flow scripts (ORFS, $FLOW_HOME) on the ihp-sg13g2 platform. The design has 41 registers: the two-stage reset synchroniser, the cycle counter, holding and settled on the rising edge, and sampled, converting, the pointer, the trial word d, dout and valid on the falling edge.
 
 `python3 -m giebel.flow` runs the whole flow, times the routed design at the slow and fast corners and prints the three figures that the flow bench of signoff/giebel_sar.toml judges. Under signoff it works in $SIGNOFF_DIR/orfs, and `make flow` (flow/flow.mk) runs the same thing in build/flow. Each run starts from an empty work folder.
 
@@ -61,8 +61,8 @@ The figures come from the routed layout with parasitics from the flow's own extr
 | figure | limit | value | where |
 |---|---|---|---|
 | violations | 0 | 0 | route DRC 0, antenna nets 0, layout DRC 0, slew, capacitance and fanout 0 at both corners |
-| setup_slack_ns | at least 0 | 17.5097 | slow, the reset bound (rst to dout[4]) |
-| hold_slack_ns | at least 0 | 0.1171 | fast, pointer[5] to pointer[4] on the falling edge |
+| setup_slack_ns | at least 0 | 17.5034 | slow, the reset bound (rst to dout[0]) |
+| hold_slack_ns | at least 0 | 0.1116 | fast, pointer[4] to pointer[3] on the falling edge |
 
 The violations figure adds:
 
@@ -73,10 +73,10 @@ The violations figure adds:
 
 | corner | setup slack | hold slack | worst output path |
 |---|---|---|---|
-| slow | 17.510 ns | 0.353 ns | trk to tps, 18.222 ns |
-| fast | 18.650 ns | 0.117 ns | trk to tps, 18.650 ns |
+| slow | 17.503 ns | 0.338 ns | release_sync[1] to tps, 17.927 ns |
+| fast | 18.528 ns | 0.112 ns | release_sync[1] to tps, 18.528 ns |
 
-The figures were made by `python3 -m giebel.flow --work build/work/flow/run1` (71 s wall, 81 s CPU) and again by `signoff sim signoff/giebel_sar.toml flow --corner typ --out build/work/flow/sim1` (84 s wall and 98 s CPU for the script, all three rows met). Both runs, `make flow` (in build/work/flow/make1) and a run of the final script (build/work/flow/run2, 82 s wall, 93 s CPU) gave the same figures. ORFS runs with two threads. Detailed routing takes 19 s of it, and the clock tree 6 s.
+The figures were made by `make flow` (build/flow, 78 s wall, 91 s CPU) on the present rtl/sar_ctrl.sv, whose frame starts at the synchroniser's second flop; the worst paths are read from its build/flow/timing/slow.rpt and fast.rpt. The earlier design, with a trk and a READY register, gave 17.510 and 0.117 ns in the same flow. ORFS runs with two threads. Detailed routing takes 19 s of it, and the clock tree 6 s.
 
 ## Not checked here
 

@@ -32,7 +32,7 @@ At ff, 1.32 V and 125 C a minimum sg13_lv NMOS of 1 um leaks 7 nA and a PMOS 15 
 
 ## Reset release
 
-A detector inverter on VDDL has a 1 um PMOS against three 0.3 um NMOS in series, so it trips only once VDDL is well up (0.93 V of 1.08 V at ss). Its output runs through an RC delay (rhigh of 120 um by 0.5 um into a 100 um2 MIM) and a Schmitt trigger into a NAND with pdb, whose output is rst. VDDL is up about 5 ns after PD falls, and the release comes 48 to 150 ns after it, so the synchroniser always leaves reset on a settled rail. rst rises within a gate delay of PD, because pdb enters the last NAND.
+A detector inverter on VDDL has a 1 um PMOS against three 0.3 um NMOS in series, so it trips only once VDDL is well up (0.73 V of 1.08 V at ss on the present 35 ns ramp of VDDL; 0.93 V on the 5 ns ramp of the earlier, smaller decap, which the detector lagged). Its output runs through an RC delay (rhigh of 120 um by 0.5 um into a 100 um2 MIM) and a Schmitt trigger into a NAND with pdb, whose output is rst. VDDL reaches 90% 31 to 35 ns after PD falls, behind the 19.8 pF MOS decap (doc/design_notes.md, section VDDL droop), and the release comes 62 to 164 ns after PD, with VDDL within 0.5% of VDD, so the synchroniser always leaves reset on a settled rail. rst rises within a gate delay of PD, because pdb enters the last NAND.
 
 A PMOS gated by pdb recharges the RC node at once when PD rises. A PD pulse of any length therefore restarts the whole delay.
 
@@ -42,19 +42,21 @@ All figures are schematic, from benches/io_wake.sp run with `signoff sim` at eac
 
 | figure | slow | typ | fast | requirement |
 |---|---|---|---|---|
-| release_ns, PD fall to rst fall | 149.8 | 84.5 | 47.9 | 250 or less |
-| vddl_at_release_v | 1.0796 | 1.1990 | 1.3166 | 0.9 VDD or more |
-| vddl_at_release_ratio | 0.9996 | 0.9992 | 0.9975 | |
-| vddl_at_detect_v | 0.929 | 0.938 | 1.011 | |
-| vddl_rise_ns, PD fall to 90% | 4.8 | 3.6 | 3.0 | |
+| release_ns, PD fall to rst fall | 163.5 | 97.0 | 62.3 | 250 or less |
+| vddl_at_release_v | 1.0798 | 1.1996 | 1.3135 | 0.9 VDD or more |
+| vddl_at_release_ratio | 0.9998 | 0.9997 | 0.9951 | |
+| vddl_at_detect_v | 0.735 | 0.756 | 0.875 | |
+| vddl_rise_ns, PD fall to 90% | 34.7 | 31.9 | 30.7 | |
 | sync_reset_ok | 1 | 1 | 1 | 1 |
 | sync_release_ok | 1 | 1 | 1 | 1 |
-| rst_assert_ns, PD rise to rst rise | 0.78 | 0.53 | 0.42 | |
-| release_again_ns, after the 30 ns pulse | 149.0 | 84.4 | 48.0 | 250 or less |
-| vddl_at_release_again_v | 1.0796 | 1.1989 | 1.3165 | 0.9 VDD or more |
+| rst_assert_ns, PD rise to rst rise | 0.78 | 0.54 | 0.42 | |
+| release_again_ns, after the 30 ns pulse | 144.3 | 86.8 | 54.6 | 250 or less |
+| vddl_at_release_again_v | 1.0799 | 1.1996 | 1.3135 | 0.9 VDD or more |
 | iso_error_mv, worst distance from the rail in power-down | 0.083 | 0.069 | 0.065 | |
-| pd_current_na, VDD of sar_io with CLK running | 0.21 | 0.95 | 80.7 | under 200 |
-| edge_max_ns (trk) | 0.92 | 0.79 | 0.74 | about 1 |
+| pd_current_na, VDD of sar_io with CLK running | 0.21 | 0.97 | 80.4 | under 200 |
+| edge_max_ns | 1.16 (enb) | 0.92 (en) | 0.86 (en) | about 1 |
+
+The table comes from `signoff sim signoff/giebel_sar.toml io_wake --corner CORNER --out build/work/r2/io_wake_CORNER` on the present sar_io, with the 19.8 pF MOS decap on VDDL. Before any MOS decap (0.5 pF of MIM) VDDL rose in 3.0 to 4.8 ns and the release came 47.9 to 149.8 ns after PD. At fast the release now comes while VDDL is still 6.5 mV short of VDD on the tail of its rise; the synchroniser's first edge comes at least one clock period later.
 
 Edges at slow, in ns, with the driver legs widened for the input gates' leakage (doc/design_notes.md) and the tpsb stage removed (run build/runs/io_wake_slow): trk 0.91, trkb 0.85, tps 0.53, en 1.05, enb 1.16, clkc 0.73, clkg 0.61, fast 0.76, fastb 0.81, dout, valid and ready 0.76, biasen and biasenb 0.66, rst 0.78.
 
@@ -86,7 +88,7 @@ The split below reads 80.8 nA in all. It comes from the same bench and window on
 
 ## Open points
 
-- With the logic on kit cells, VDDL dips for about 2 ns at every clock edge, to 0.907 V at slow and 0.990 V at fast (doc/design_notes.md). The codes come out right, but a larger VDDL decap would add margin. Halving the header's width would save about 8 nA and deepen the dip.
-- The bench releases at one phase only. Release close to a clkg edge, and the flops' recovery time there, were not simulated.
+- With the logic on kit cells and 0.5 pF of MIM on VDDL, VDDL dipped for about 2 ns at every clock edge, to 0.907 V at slow and 0.990 V at fast. The 19.8 pF MOS decap now holds it (doc/design_notes.md, section VDDL droop). Halving the header's width would save about 8 nA of standby current; its effect on the droop was not simulated.
+- This bench releases at one phase only. The wake bench releases the logic's reset within 3 ns before and after a clkg edge, but with the logic in d_cosim, so the kit flops' recovery time at such a release was not simulated.
 - The io_wake bench loads clkg and rst with estimates. The standby and power benches carry the synthesised logic on them.
-- With the logic on kit cells, ngspice stops with 'timestep too small' where the Schmitt trigger of the reset release switches, unless the step is kept at 2 ns or less with vntol = 1e-5 (doc/design_notes.md). The cause is not found.
+- With the logic on kit cells, ngspice stopped with 'timestep too small' where the Schmitt trigger of the reset release switches. The power bench now puts breakpoints every 0.1 ns over the release window, and rst then falls in 0.18 to 0.32 ns without a bounce (doc/design_notes.md). That is the solver, not the circuit.

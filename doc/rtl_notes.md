@@ -1,6 +1,6 @@
 # SAR logic: testbench and reset test
 
-The only logic of the macro is `rtl/sar_ctrl.sv`. It tracks for 2.5 clock periods, opens the top plates on the falling edge at 2.5T, ends tracking at 3T, sets the first trial at 3.5T and stores one comparator decision on each falling edge from 4.5T to 13.5T, where DOUT and VALID update. A two-flop synchroniser releases the asynchronous reset, so the first track and READY come on the third rising clock edge after rst falls. We check it in two simulations: a self-checking testbench in Verilator that converts a fixed input set against the converter model, and a reset test in Icarus that looks for unknown outputs.
+The only logic of the macro is `rtl/sar_ctrl.sv`. It tracks for 2.5 clock periods, opens the top plates on the falling edge at 2.5T, ends tracking at 3T, sets the first trial at 3.5T and stores one comparator decision on each falling edge from 4.5T to 13.5T, where DOUT and VALID update. A two-flop synchroniser releases the asynchronous reset, and the first track and READY come on the rising clock edge at which its second flop releases, the second after rst falls. No register reads the first flop. With the reset delay D from PD to rst (162 ns at slow, 96 at typ, 60 at fast, the wake bench's probe runs in the sign-off run build/signoff/giebel_sar, schematic), the first track comes T + D to 2T + D after PD falls: 0.52 to 0.87 us at slow, 0.46 to 0.81 us at typ and 0.42 to 0.77 us at fast (wake bench, earliest and latest release phase; see the design notes, section Wake latency, for the runs). An earlier design started the frame one edge later, on the third edge, which gave 0.86 to 1.22 us at slow. We check it in two simulations: a self-checking testbench in Verilator that converts a fixed input set against the converter model, and a reset test in Icarus that looks for unknown outputs.
 
 `python3 -m giebel.rtl` (signoff bench `rtl`, or `make rtl-bench` into build/rtl/) writes the vectors, builds and runs both, and prints `failures` and `unknown_outputs`. It exits non-zero if a tool is missing or fails, or if a figure line is missing or unreadable.
 
@@ -19,7 +19,7 @@ Before the first reset every flop holds a random value (`--x-initial unique`, se
 | overlaps | tps only while trk is high, drv and cen never while trk is high, tps falls before trk |
 | trial code | d moves only at an edge where drv is high before or after it, or to zero in reset |
 | reset levels | every output is low 1 ps after rst rises and at every clock edge while it is high |
-| release | trk and READY low after the first and second rising edges from release, high after the third; both clock edges are watched |
+| release | trk and READY low after the first rising edge from release, high after the second; both clock edges are watched |
 | after release | READY and settled never fall outside reset, settled is high from the first sampling on |
 | unknowns | no output bit X or Z after the first reset (Verilator is two-state, see below) |
 | completeness | every vector converted, VALID count equal to completed conversions, each reset case dropped exactly one conversion, a cycle limit against a stalled sequence |
@@ -66,17 +66,17 @@ All figures are RTL simulations (Verilator 5.046 and Icarus 13) against the mode
 
 | figure | value | run |
 |---|---|---|
-| failures (rtl_bench, max 0) | 0 | signoff sim rtl --corner typ, build/work/rtl/sim1 |
+| failures (rtl_bench, max 0) | 0 | signoff sim rtl --corner typ, build/work/rtl/sim2 |
 | unknown_outputs (rtl_reset, max 0) | 0 | the same |
 | conversions completed | 1080 | the same |
 | conversions dropped by reset | 7 of 7 | the same |
-| failures with the planted fault | 16 | build/work/rtl/fault1, and signoff sim in build/work/rtl/sim_fault |
+| failures with the planted fault | 8 | signoff sim rtl on a patched copy, build/work/rtl/copy2/build/work/rtl/sim_fault2 |
 
 ### Planted fault
 
-`tests/faults/wake_count_short.patch` enables the frame sequence from the first synchroniser stage instead of the second, so the first track and READY come on the second rising edge after release. On a patched copy of the tree (build/work/rtl/copy) the bench reports 16 failures, two at each of the eight releases ("trk or READY high after 2 rising edges from release"), and `signoff sim` reports the rtl_bench row missed. The reset test still reads 0, as expected, because nothing becomes unknown. The clean tree reads 0 (build/work/rtl/clean1).
+`tests/faults/frame_one_edge_late.patch` is a deliberate test bug: it passes the second synchroniser flop through one more register before it enables the frame, so the first track and READY come on the third rising edge after release, one edge late. On a patched copy of the tree (build/work/rtl/copy2) the bench reports 8 failures, one at each of the eight releases ("trk or READY not high on the second rising edge after release"), and `signoff sim` reports the rtl_bench row missed. The reset test still reads 0, as expected, because nothing becomes unknown. The clean tree reads 0 (build/work/rtl/sim2).
 
-We also ran the bench by hand on scratch edits of the logic that are not kept in the project (build/work/rtl/mut), to see that each group of checks can fail:
+We also ran the bench by hand on scratch edits of the logic that are not kept in the project (build/work/rtl/mut), to see that each group of checks can fail. These runs were made on the earlier design, whose first track came on the third edge, and were not repeated after the change:
 
 | edit | failures |
 |---|---|
