@@ -1,6 +1,6 @@
 # DATASHEET FROM THE SIGN-OFF, MODEL AND BLOCK RUNS
 # The datasheet reads the last sign-off runs of the macro and of the array. Where one is missing (a fresh
-# clone), it is made first; the macro's run takes about 40 minutes on 8 cores.
+# clone), it is made first; the macro's run takes about 60 minutes on 8 cores.
 DATASHEET_DIR := build/datasheet
 DATASHEET_REPORT := build/signoff/giebel_sar/report.json
 DATASHEET_ARRAY_REPORT := build/signoff/sar_cdac/report.json

@@ -13,17 +13,20 @@ The inputs are sampled on the bottom plates of a binary-weighted differential ca
 
 ## Results
 
-The DAC array is drawn and every whole-circuit figure below simulates its extraction (capacitance only) with the other blocks as schematics, so these figures are labelled "extracted array". Block figures are schematic, and model figures come from the Python converter model fitted from the block benches at the same corner. The table's figures come from one `signoff run signoff/giebel_sar.toml` on this tree (build/signoff/giebel_sar), which ends SIGNOFF PASS with all three of its planted faults caught, and one `signoff run signoff/sar_cdac.toml` (build/signoff/sar_cdac), which ends SIGNOFF PASS with its fault caught. The macro's run took 37.4 minutes on 8 cores and 220 CPU minutes (30.5 minutes for the rows, 6.9 for the faults). A `.ci/run` of the present tree on a clean clone with an empty HOME passed in 36.9 minutes on 8 cores and 218 CPU minutes, with the same figures; its clone had no ../shared beside it, so the lock check read N/A there. That is above CI's 30-minute aim: the power bench's simulation with the logic on kit cells takes 22 minutes on one thread, and signoff starts it only after the codes benches, and the codes deck runs fourteen times (three corners, eight mismatch samples and the agreement bench's three corners). The block figures come from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` runs with the block notes in doc/. doc/datasheet.md gathers them by corner.
+The DAC array is drawn and every whole-circuit figure below simulates its extraction (capacitance only) with the other blocks as schematics, so these figures are labelled "extracted array". Block figures are schematic, and model figures come from the Python converter model fitted from the block benches at the same corner. The table's figures come from one `signoff run signoff/giebel_sar.toml` on this tree (build/signoff/giebel_sar), which ends SIGNOFF PASS with all three of its planted faults caught, and one `signoff run signoff/sar_cdac.toml` (build/signoff/sar_cdac), which ends SIGNOFF PASS with its fault caught. The macro's run took 61.3 minutes on 8 cores and 331 CPU minutes (54.9 minutes for the rows, 6.4 for the faults), with short scratch simulations of this work running beside it for part of the time. A `.ci/run` of the present code on a clean clone with an empty HOME (commit 07aab59; only the README and the datasheet changed after it) passed in 58.7 minutes on 8 cores and 320 CPU minutes, with the same figures; its clone lay beside ../shared, so the lock check compared the locked files there and passed. That is above CI's 30-minute aim and above the 50 minutes set for this stage. The power bench with the logic on kit cells runs about 22 minutes on one thread at each corner. In both runs signoff started the runs of the locked rows first, and the power bench's slow and fast runs, which only the project rows logic_codes and vddl_droop need, started 24 minutes into the CI run's sign-off, after the codes deck's fourteen runs (three corners, eight mismatch samples and the agreement bench's three corners), the wake, model, agreement, rtl and flow benches. The rows finished 51.3 minutes in, and the planted faults took 6.6 minutes more. Two solver settings that would shorten the power run failed (doc/design_notes.md, section SAR logic on kit cells, Failures met on the way). The block figures come from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` runs with the block notes in doc/. doc/datasheet.md gathers them by corner.
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
 | worst code error, eight fixed inputs | 3 LSB | 0 | 0 | 0 | codes, extracted array |
 | worst code error, 8 mismatch samples at typ | 3 LSB | 1 | | | codes, extracted array |
-| wake error, track 1.00 us after release, codes 8 and 1015 | 2 LSB | 0 | 0 | 0 | wake, extracted array |
-| release to first track, early phase | | 0.819 us | 0.883 us | 0.782 us | wake, extracted array |
-| power-down current, supply and reference, logic on kit cells | 500 nA | | | 153.8 nA | standby, extracted array |
-| the same, stretch | 100 nA | | | 153.8 nA, unmet | standby, extracted array |
-| active power at 200 kS/s, logic on kit cells | 100 uW | 16.58 uW | | | power, extracted array |
+| wake error, first conversion at the earliest and the latest release phase, codes 8 and 1015 | 2 LSB | 0 | 0 | 0 | wake, extracted array |
+| release to first track, latest phase (project row wake_latency) | 1.00 us | 0.808 us | 0.874 us | 0.772 us | wake, extracted array |
+| release to first track, earliest phase | | 0.457 us | 0.523 us | 0.421 us | wake, extracted array |
+| power-down current, supply and reference, logic on kit cells | 500 nA | | | 154 nA | standby, extracted array |
+| the same, stretch | 100 nA | | | 154 nA, unmet | standby, extracted array |
+| active power at 200 kS/s, logic on kit cells | 100 uW | 17.04 uW | | | power, extracted array |
+| codes on kit cells that differ from d_cosim, three conversions (project row logic_codes) | 0 | 0 | 0 | 0 | power, extracted array |
+| VDDL's lowest point below VDD, logic on kit cells (project row vddl_droop) | 5% | 2.87% | 2.57% | 4.32% | power, extracted array |
 | worst DNL of the array's simulated bit weights | 0.75 LSB | 0.091 | 0.083 | 0.099 | dac, extracted |
 | the same, 8 mismatch samples at typ | 0.75 LSB | 0.254 | | | dac, extracted |
 | array area (sar_cdac.area_um2) | reported | 30914 um2 | | | lvs, extracted |
@@ -38,23 +41,23 @@ The DAC array is drawn and every whole-circuit figure below simulates its extrac
 | logic bench failures, 1080 conversions | 0 | 0 | | | rtl (Verilator) |
 | unknown outputs under reset | 0 | 0 | | | rtl (Icarus) |
 | routing and DRC violations after the flow | 0 | 0 | | | flow (OpenROAD) |
-| worst setup / hold slack, slow and fast Liberty, 5% derate | 0 ns | 17.51 / 0.117 ns | | | flow (OpenROAD) |
+| worst setup / hold slack, slow and fast Liberty, 5% derate | 0 ns | 17.50 / 0.112 ns | | | flow (OpenROAD) |
 
-The standby bench takes the worse of two input cases (inputs at 0 and 0.9 V, and the reverse), which read the same. The IBIAS pin carries 7.1 nA beside it. The power bench converts three inputs with the logic on the kit's cells and again in d_cosim, and its figure counts only when both give the same codes (722, 137 and 886 here). The d_cosim run gives the analog part alone, 12.84 uW, so the logic and its clock take the other 3.7 uW. The planted faults are patches in tests/faults/ that signoff applies to a copy: the bias-enable fault reads 5191 nA in standby at fast, the MSB group one unit short reads 1.00 LSB of DNL in the model at every corner, the wake count one short gives 16 logic bench failures, and the miswired array (signoff/sar_cdac.toml) fails LVS, so all four are caught. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. `signoff/pending` lists what is not met, and is empty: every binding row is met, and the one stretch row missed (power-down current at most 100 nA) is printed by the sign-off run, as a stretch row gates nothing.
+The standby bench takes the worse of two input cases (inputs at 0 and 0.9 V, and the reverse), which read the same. The IBIAS pin carries 7.1 nA beside it. The power bench converts three inputs with the logic on the kit's cells and again in d_cosim at every corner, and prints how many codes differ between the two (none: 722, 137 and 886 at every corner) and how far VDDL falls below VDD, which two project rows judge. The d_cosim run gives the analog part alone, 12.99 uW at typ, so the logic and its clock take the other 4.05 uW. VDDL carries a 19.8 pF MOS decap, which took its droop from 16% at slow and 25% at fast to under 5% (doc/design_notes.md, section VDDL droop). The first track comes on the second rising clock edge after the logic's reset is free, T + D to 2T + D after PD falls, where D is the reset release's delay (96 ns at typ, 162 at slow, 60 at fast); the wake bench releases at both ends of that range (doc/design_notes.md, section Wake latency). The planted faults are patches in tests/faults/ that signoff applies to a copy: the bias-enable fault reads 5191 nA in standby at fast, the MSB group one unit short reads 1.00 LSB of DNL in the model at every corner, the frame started one clock edge late gives 8 logic bench failures, and the miswired array (signoff/sar_cdac.toml) fails LVS, so all four are caught. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. `signoff/pending` lists what is not met, and is empty: every binding row is met, and the one stretch row missed (power-down current at most 100 nA) is printed by the sign-off run, as a stretch row gates nothing.
 
 ### Power-down current by block
 
-The blocks_standby bench (`make datasheet`, build/datasheet/standby_fast, extracted array, logic on kit cells, 153.8 nA in all) runs the standby bench at the fast corner on a copy of the netlist with a 0 V source in each block's supply pins, and splits it as below. sar_io's figure includes its VDDL pin, through which the header carries the other blocks' VDDL current. The 100 nA stretch is not met. Three attempts on sar_io are recorded in doc/design_notes.md, and none is in the product.
+The blocks_standby bench (`make datasheet`, build/datasheet/standby_fast, extracted array, logic on kit cells, 154 nA in all) runs the standby bench at the fast corner on a copy of the netlist with a 0 V source in each block's supply pins, and splits it as below. sar_io's figure includes its VDDL pin, through which the header carries the other blocks' VDDL current. The 100 nA stretch is not met. Three attempts on sar_io are recorded in doc/design_notes.md, and none is in the product.
 
 | block | nA |
 |---|---|
-| sar_io, always on | 82.6 |
+| sar_io, always on | 83.4 |
 | sar_sample, off gates to the inputs | 25.9 |
-| sar_latch | 19.4 |
+| sar_latch | 19.6 |
 | sar_driver, legs from VREF | 12.8 |
 | sar_preamp | 7.8 |
 | sar_bias, from VDD and VREF | 6.3 |
-| logic on VDDL | -1.0 (gate current returning through the clamp) |
+| logic on VDDL | -1.8 (gate current returning through the clamp) |
 
 ### Top-plate reset
 
@@ -69,7 +72,7 @@ The first cut reset the top plates through three stacked NMOS, which left 1.26 L
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings outside the locked corners, with the configurations in crossings/: ff at 1.08 V and 125 C (fast_low), ss at 1.08 V and -40 C with bcs passives (slow_bcs), and ff at 1.32 V and 125 C with wcs passives (fast_wcs). It adds the codes and wake benches at fast_low, where top-plate leakage is highest and headroom least. CI never runs it. The recorded run (build/crossings, on this tree, extracted array) found no failure, so no row was added for it.
+`make crossings` runs each block's shortest bench once at the crossings outside the locked corners, with the configurations in crossings/: ff at 1.08 V and 125 C (fast_low), ss at 1.08 V and -40 C with bcs passives (slow_bcs), and ff at 1.32 V and 125 C with wcs passives (fast_wcs). It adds the codes and wake benches at fast_low, where top-plate leakage is highest and headroom least. CI never runs it. The recorded run (build/crossings, extracted array) found no failure, so no row was added for it. It was made before the frame's second-edge start and the VDDL decap, and was not repeated after them, so its io_wake and wake figures are those of the earlier circuit.
 
 | bench | fast_low | slow_bcs | fast_wcs |
 |---|---|---|---|

@@ -52,7 +52,7 @@ PD high puts the macro in power-down at once, and a conversion in progress is dr
 - sar_io stays on VDD. It blocks CLK and holds every analog control, the comparator clock, the bias enables, the VCM fast start, DOUT, VALID and READY at safe levels.
 - Series switches open every bias branch, and IBIAS is blocked.
 
-When PD falls, VDDL returns, and a VDD-powered inverter releases the logic's reset once it sees VDDL up. A two-flop synchroniser in the logic passes the release on CLK, and the first track starts on the third rising CLK edge after release (0.71 to 1.07 us, by the phase of the release). READY rises with it. A low-resistance section of the VCM divider is switched in from release until the first track, so that VCM settles in time for the earliest case.
+When PD falls, VDDL returns, and a VDD-powered inverter releases the logic's reset a delay D later, once it sees VDDL up. A two-flop synchroniser in the logic passes the release on CLK, and the first track starts on the rising CLK edge at which its second flop releases, the second after the reset comes free. That is T + D to 2T + D after PD falls, by the phase of the release against CLK: 0.46 to 0.81 us at typ (D = 96 ns); 0.52 to 0.87 us at slow (D = 162 ns); 0.42 to 0.77 us at fast (D = 60 ns) (extracted array, wake, sign-off run). READY rises with it. A low-resistance section of the VCM divider is switched in from release until the first track, so that VCM settles in time for the earliest case.
 
 ## Electrical characteristics
 
@@ -71,12 +71,14 @@ The comparator noise is an estimate from .noise, because ngspice has no periodic
 | sample rate | 200 | 200 | 200 | kS/s | none | design, 2.8 MHz clock as in every bench |
 | code error, eight fixed inputs | 0 | 0 | 0 | LSB | at most 3 | extracted array, codes, sign-off run |
 | code error, 8 mismatch samples at typ | 0 (typ sample 2) | n/a | 1 (typ sample 1) | LSB | at most 3 | extracted array, codes, sign-off run |
-| wake error, first track 1.00 us after release | 0 | 0 | 0 | LSB | at most 2 | extracted array, wake, sign-off run |
-| release to first track, row case | 1.001 | 1.001 | 1.001 | us | none | extracted array, wake, sign-off run |
-| release to first track, earliest case | 0.782 (fast) | 0.819 | 0.883 (slow) | us | none | extracted array, wake, sign-off run |
-| power-down current, VDD and VREF | not run | not run | 153.8 (fast) | nA | at most 500 (stretch at most 100) | extracted array, logic on kit cells, standby, sign-off run |
+| wake error, first conversion, earliest and latest phase | 0 | 0 | 0 | LSB | at most 2 | extracted array, wake, sign-off run |
+| release to first track, latest phase | 0.772 (fast) | 0.808 | 0.874 (slow) | us | at most 1 | extracted array, wake, sign-off run |
+| release to first track, earliest phase | 0.421 (fast) | 0.457 | 0.523 (slow) | us | none | extracted array, wake, sign-off run |
+| power-down current, VDD and VREF | not run | not run | 154.0 (fast) | nA | at most 500 (stretch at most 100) | extracted array, logic on kit cells, standby, sign-off run |
 | IBIAS pin current in power-down | not run | not run | 7.1 (fast) | nA | none | extracted array, logic on kit cells, standby, sign-off run |
-| active power at 200 kS/s, VDD and VREF | not run | 16.58 | not run | uW | at most 100 | extracted array, logic on kit cells, power, sign-off run |
+| active power at 200 kS/s, VDD and VREF | not run | 17.04 | not run | uW | at most 100 | extracted array, logic on kit cells, power, sign-off run |
+| VDDL droop below VDD while converting | 2.57 (slow) | 2.87 | 4.32 (fast) | % | at most 5 | extracted array, logic on kit cells, power, sign-off run |
+| codes of the logic on kit cells against d_cosim, differing | 0 | 0 | 0 | codes | at most 0 | extracted array, logic on kit cells, power, sign-off run |
 | DNL of the array's simulated bit weights | 0.083 (slow) | 0.091 | 0.099 (fast) | LSB | at most 0.75 | extracted, dac, sign-off run of the array |
 | the same, 8 mismatch samples at typ | 0.095 (typ sample 5) | n/a | 0.254 (typ sample 2) | LSB | at most 0.75 | extracted, dac, sign-off run of the array |
 | DNL, worst over the nominal array and its draws | 0.237 (slow) | 0.244 | 0.302 (fast) | LSB | at most 0.75 | model, extracted array, model runs |
@@ -130,13 +132,13 @@ The comparator noise term costs most at the fast corner.
 
 ## Wake-up
 
-The wake bench powers the macro down with VCM and the top plates discharged, checks that every output and switch control holds its reset level, and releases PD for codes 8 and 1015. The row case releases PD so that the first track starts 1.00 us later, and its first conversion must read within the specification's limit of its settled code. The earliest case releases PD so that the reset comes free just ahead of the synchroniser's first edge, which gives the shortest wake the logic allows (extracted array, sign-off run).
+The wake bench powers the macro down with VCM and the top plates discharged, checks that every output and switch control holds its reset level, and releases PD for codes 8 and 1015 at two phases. A probe run measures the reset delay D and the clock's edges. The earliest phase releases PD so that the reset comes free 3 ns before a rising edge, which then starts the synchroniser; the latest releases it so that the reset comes free 3 ns after that edge, and the synchroniser starts one period later. Each run checks from its own waveforms that it reached its phase. Every first conversion must read within the specification's limit of its settled code, and the latest phase's first track must come within 1.00 us (extracted array, sign-off run). No phase gives a track exactly 1.00 us after release.
 
-| corner | release to reset release (ns) | release to first track, row case (us) | wake error, row case (LSB) | release to first track, earliest (us) | wake error, earliest (LSB) |
+| corner | release to reset release D (ns) | release to first track, earliest (us) | wake error, earliest (LSB) | release to first track, latest (us) | wake error, latest (LSB) |
 |---|---|---|---|---|---|
-| typ | 83.5 | 1.001 | 0 | 0.819 | 0 |
-| slow | 148.2 | 1.001 | 0 | 0.883 | 0 |
-| fast | 47.3 | 1.001 | 0 | 0.782 | 0 |
+| typ | 96.0 | 0.457 | 0 | 0.808 | 0 |
+| slow | 162.3 | 0.523 | 0 | 0.874 | 0 |
+| fast | 60.4 | 0.421 | 0 | 0.772 | 0 |
 
 ## Power by block
 
@@ -149,28 +151,28 @@ Active power was read at the typical corner over the same two frames as the powe
 | sar_preamp | 5.53 |
 | sar_driver | 3.50 |
 | sar_bias | 3.42 |
-| sar_io | 0.28 |
+| sar_io | 0.43 |
 | sar_latch | 0.12 |
 | sar_sample | 0.00 |
-| analog blocks together | 12.84 |
-| sar_ctrl and its clock, by difference | 3.74 |
-| total, logic on kit cells (power bench) | 16.58 |
+| analog blocks together | 12.99 |
+| sar_ctrl and its clock, by difference | 4.05 |
+| total, logic on kit cells (power bench) | 17.04 |
 
-The power bench's own d_cosim run read 12.84 uW for the analog part (extracted array, sign-off run).
+The power bench's own d_cosim run read 12.99 uW for the analog part (extracted array, sign-off run).
 
 Power-down current was read at the fast corner (125 C) in the window from 2 to 6 us with CLK running, the logic on kit cells, and the inputs at 0 and 0.9 V, which is the worse input case (extracted array, blocks_standby, build/datasheet/standby_fast/spec/blocks_standby/fast). A negative figure is current that a block returns, such as gate current into the clamped VDDL.
 
 | block | nA at fast |
 |---|---|
-| sar_io | 82.6 |
+| sar_io | 83.4 |
 | sar_sample | 25.9 |
-| sar_latch | 19.4 |
+| sar_latch | 19.6 |
 | sar_driver | 12.8 |
 | sar_preamp | 7.8 |
 | sar_bias | 6.3 |
-| sar_ctrl (logic on VDDL) | -1.0 |
-| total, VDD and VREF | 153.8 |
-| standby bench, worse of both input cases (sign-off run) | 153.8 |
+| sar_ctrl (logic on VDDL) | -1.8 |
+| total, VDD and VREF | 154.0 |
+| standby bench, worse of both input cases (sign-off run) | 154.0 |
 
 ## Area
 
@@ -184,9 +186,9 @@ Only the DAC array is drawn, and its area is the figure sar_cdac.area_um2 that L
 | sar_preamp | 859 | 215 | 0 | estimate, devices at 25% fill, plus the MIM plates |
 | sar_latch | 92 | 23 | 0 | estimate, devices at 25% fill, plus the MIM plates |
 | sar_bias | 1673 | 154 | 1058 | estimate, devices at 25% fill, plus the MIM plates |
-| sar_io | 998 | 144 | 424 | estimate, devices at 25% fill, plus the MIM plates |
-| sar_ctrl | 5802 | 2901 | 0 | estimate, kit cell areas at 50% utilisation |
-| macro, estimate | 41325 | n/a | n/a | sum of the above |
+| sar_io | 781 | 170 | 100 | estimate, devices at 25% fill, plus the MIM plates |
+| sar_ctrl | 5730 | 2865 | 0 | estimate, kit cell areas at 50% utilisation |
+| macro, estimate | 41036 | n/a | n/a | sum of the above |
 
 ## Layout
 
