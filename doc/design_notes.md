@@ -169,7 +169,6 @@ VCM and the preamp's bias now have 0.36 us less between release and the first sa
 
 - VCM reaches its value about 0.2 us after release on the fast-start section, and the first track's bottom-plate step then pulls it down by 60 mV at slow. The fast start ends at settled, 2T after the first track, and VCM is 5.2 mV low at slow (1.3 mV at fast) when the top plates open. That is a common-mode error of both plates alike; their difference is 0.005 mV, and the first code was exact at both phases and both codes. The slow corner has the least margin here.
 - Every small residue had settled before its decision. The larger change at slow, 0.32 mV over the last 20 ns before the fifth decision (bit 5's trial, on a 38 mV residue), is a tail with a time constant of about 20 ns: the trial's step on the top plates kicks the held lines of the small bits, and their minimum legs restore them slowly (see the bit lines in the section VDDL droop). It leaves 0.1 to 0.2 mV, up to 0.1 LSB, at the decision, up to the whole of the driver's settling budget (0.1 LSB, meant to be met in 100 ns, here at 178 ns). At slow a code transition decided at bit 5 can therefore move by up to about 0.1 LSB. The codes and wake benches' inputs do not lie that close to a transition, so they cannot show it; it was noticed in this reading and not changed here.
-- The top plates go 0.15 V below VSS during the first trials of code 8, a full-scale input; at -40 C no junction conducts measurably at that level (doc/sample_notes.md gives the same for the lower plate).
 - In this view clkg and clkc rise up to 0.15 V above VDD at slow (0.09 V at fast) at clock edges where the d_cosim outputs switch, whose bridges are ideal sources with 50 ps edges. With the logic on kit cells (the VDDL droop runs below) clkg stays within 43 mV of VDD.
 - The bench starts the top plates at 0 V, as after a long power-down. While the blocks power up at release they are pushed below VSS, to -0.15 V at slow and -0.19 V at fast at the lowest, and they stay near -0.12 V until the first track resets them to VCM. The junctions of the top-plate switches are then forward-biased by less than 0.2 V, which passes nothing that the first track does not clear.
 
