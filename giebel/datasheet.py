@@ -364,10 +364,9 @@ def build(reader, draw=True):
                         "probe_reset_delay_ns")}
     standby = {"fast": row_at(values, "standby_current", "fast", reader)}
     ibias = reader.figure(bench_log(SIGNOFF, "standby", "fast"), "ibias_na")
-    power_log = bench_log(SIGNOFF, "power", TYPICAL)
-    power = {key: reader.figure(power_log, key) for key in ("total_uw", "vdd_uw", "vref_uw", "analog_uw")}
-    supply_logs = {corner: bench_log(SIGNOFF, "power", corner) for corner in names}
-    vddl = {key: {corner: reader.figure(supply_logs[corner], key) for corner in names}
+    power_logs = {corner: bench_log(SIGNOFF, "power", corner) for corner in names}
+    power = {key: reader.figure(power_logs[TYPICAL], key) for key in ("total_uw", "vdd_uw", "vref_uw", "analog_uw")}
+    vddl = {key: {corner: reader.figure(power_logs[corner], key) for corner in names}
             for key in ("vddl_droop_pct", "code_mismatches")}
     model = {key: {corner: reader.figure(model_log(corner), key) for corner in names}
              for key in ("dnl_lsb", "inl_lsb", "sndr_db", "dnl_nominal_lsb", "inl_nominal_lsb", "sndr_nominal_db",
@@ -405,7 +404,7 @@ def build(reader, draw=True):
                                      ("power", analog_total, power["analog_uw"], "uW")):
         if present(ours, signed) and abs(ours - signed) > 0.01 * abs(signed):
             reader.lack(f"blocks_{name} reads {ours} {unit} against {signed} {unit} in the sign-off run")
-    converted = [(reader.figure(power_log, f"code_{index}"), reader.figure(block_log("power"), f"code_{index}"))
+    converted = [(reader.figure(power_logs[TYPICAL], f"code_{index}"), reader.figure(block_log("power"), f"code_{index}"))
                  for index in range(3)]
     if any(present(ours, theirs) and ours != theirs for ours, theirs in converted):
         reader.lack(f"blocks_power converted other codes than the power bench: {converted}")
