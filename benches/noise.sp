@@ -44,6 +44,19 @@ xpreamp topn topp prep pren vbp biasen vdd 0 sar_preamp
 xlatch prep pren clk comp vdd 0 sar_latch
 ccomp comp 0 15f
 
+* LATCH INPUT PAIR REPLICA
+* The latch term reads gm and sid from copies of xinputp and xinputn placed here, because a drawn
+* latch is simulated from its extraction, where devices are renumbered. Ideal sources give each
+* copy the terminal voltages of its original, so the copies load nothing. Once the latch is
+* drawn, its layout must label midp, midn, tail, latp and latn, which this deck reads by name.
+egatep replica_gatep 0 prep 0 1
+egaten replica_gaten 0 pren 0 1
+edrainp replica_drainp 0 xlatch.midp 0 1
+edrainn replica_drainn 0 xlatch.midn 0 1
+etail replica_tail 0 xlatch.tail 0 1
+xreplicap replica_drainp replica_gatep replica_tail 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sizes copied from xinputp in sar_latch
+xreplican replica_drainn replica_gaten replica_tail 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ sizes copied from xinputn in sar_latch
+
 .control
 * KLU breaks .noise
 option sparse
@@ -82,17 +95,33 @@ end
 
 * LATCH NOISE
 * The latch input pair's thermal noise and its signal are both integrated from the clock rise
-* until latp and latn start to fall, from the kit's gm and white-noise opvars along a transient.
-* The window ends early, before the pair has integrated all its signal, and the result is
-* doubled in power to cover the reset kT/C of the inner nodes and the cross-coupled pairs.
-* A 0.1 mV input keeps the decision near balance.
+* until latp and latn start to fall, from the kit's gm and white-noise opvars of the replica
+* along a transient. The window ends early, before the pair has integrated all its signal, and
+* the result is doubled in power to cover the reset kT/C of the inner nodes and the
+* cross-coupled pairs. A 0.1 mV input keeps the decision near balance.
 alter vdiff dc=0.1m
-save v(vdd) v(clk) v(xlatch.latp) v(xlatch.latn)
-+ @n.xlatch.xinputp.nsg13_lv_nmos[gm] @n.xlatch.xinputn.nsg13_lv_nmos[gm]
-+ @n.xlatch.xinputp.nsg13_lv_nmos[sid] @n.xlatch.xinputn.nsg13_lv_nmos[sid]
+save v(vdd) v(clk) v(xlatch.latp) v(xlatch.latn) v(xlatch.midp) v(xlatch.midn) v(xlatch.tail)
++ @n.xreplicap.nsg13_lv_nmos[gm] @n.xreplican.nsg13_lv_nmos[gm]
++ @n.xreplicap.nsg13_lv_nmos[sid] @n.xreplican.nsg13_lv_nmos[sid]
 tran 2p 6n 0 2p
-let gm = (@n.xlatch.xinputp.nsg13_lv_nmos[gm]+@n.xlatch.xinputn.nsg13_lv_nmos[gm])/2
-let sid = (@n.xlatch.xinputp.nsg13_lv_nmos[sid]+@n.xlatch.xinputn.nsg13_lv_nmos[sid])/2
+
+* REPLICA TERMINALS
+* A copied net that the latch netlist lacks becomes a new node, which the rshunt option holds
+* at 0 V, and the replica would then run on wrong voltages without an error. In reset, midp and
+* midn sit at VDD and tail well above ground, so each is checked at the operating point.
+let reset_high = 0.9*v(vdd)[0]
+let reset_low = 0.1*v(vdd)[0]
+let midp_reset = v(xlatch.midp)[0]
+let midn_reset = v(xlatch.midn)[0]
+let tail_reset = v(xlatch.tail)[0]
+set terminals = 1
+if midp_reset lt reset_high | midn_reset lt reset_high | tail_reset lt reset_low
+  echo "Error: replica terminals off the latch (midp $&midp_reset V, midn $&midn_reset V, tail $&tail_reset V in reset)"
+  set terminals = 0
+end
+
+let gm = (@n.xreplicap.nsg13_lv_nmos[gm]+@n.xreplican.nsg13_lv_nmos[gm])/2
+let sid = (@n.xreplicap.nsg13_lv_nmos[sid]+@n.xreplican.nsg13_lv_nmos[sid])/2
 let latch = (v(xlatch.latp)+v(xlatch.latn))/2
 let clock_start = 0.1*v(vdd)[0]
 let latch_start = 0.9*latch[0]
@@ -106,7 +135,7 @@ if tstart gt 0 & tend gt tstart
   meas tran gm_integral integ gm from=$&tstart to=$&tend
   meas tran sid_integral integ sid from=$&tstart to=$&tend
 end
-if gm_integral gt 0 & sid_integral gt 0
+if gm_integral gt 0 & sid_integral gt 0 & $terminals eq 1
   let latch_window_ps = 1e12*(tend-tstart)
   let latch_input_uv = 1e6*sqrt(2*sid_integral/gm_integral^2)
   let latch_uv = latch_input_uv/$gain
@@ -115,7 +144,9 @@ if gm_integral gt 0 & sid_integral gt 0
   echo "latch_input_uv = $&latch_input_uv"
   echo "latch_uv = $&latch_uv"
 else
-  echo "Error: no latch window or noise (from $&tstart to $&tend s)"
+  if $terminals eq 1
+    echo "Error: no latch window or noise (from $&tstart to $&tend s)"
+  end
   set failed = 1
 end
 

@@ -92,3 +92,4 @@ The split below reads 80.8 nA in all. It comes from the same bench and window on
 - This bench releases at one phase only. The wake bench releases the logic's reset within 3 ns before and after a clkg edge, but with the logic in d_cosim, so the kit flops' recovery time at such a release was not simulated.
 - The io_wake bench loads clkg and rst with estimates. The standby and power benches carry the synthesised logic on them.
 - With the logic on kit cells, ngspice stopped with 'timestep too small' where the Schmitt trigger of the reset release switches. The power bench now puts breakpoints every 0.1 ns over the release window, and rst then falls in 0.18 to 0.32 ns without a bounce (doc/design_notes.md). That is the solver, not the circuit.
+- benches/io_wake.sp reads the detector node by name (`xio.det`). Once sar_io is drawn, its layout must label det, or the detect time can't be measured.
