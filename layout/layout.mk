@@ -3,9 +3,11 @@ DAC_GDS := build/layout/sar_cdac.gds
 
 .PHONY: dac dac-layout dac-png
 
-# The drawing alone, which the sign-off configurations read and the layout fault rebuilds.
+# The drawing alone, which the sign-off configurations read and the layout fault rebuilds. It is written
+# beside the old file and renamed, so a simulation that reads the old one meanwhile never sees half a file.
 dac-layout: cdac-check
-	$(PYTHON) layout/sar_cdac.py $(DAC_GDS)
+	$(PYTHON) layout/sar_cdac.py $(DAC_GDS:.gds=.new.gds)
+	mv $(DAC_GDS:.gds=.new.gds) $(DAC_GDS)
 
 # Drawing, the project's own rule measurement, then signoff's DRC, LVS and extraction.
 dac: dac-layout

@@ -56,7 +56,7 @@ All figures below are extracted: Magic's capacitance extraction of `build/layout
 | wiring capacitance (sar_cdac.wiring_fF) | 9408 fF |
 | planted fault (one bit-5 unit wired to bit 6) | caught by lvs |
 
-The dac bench (`benches/dac.sp`) drives each bit line alone in an AC run and records both top plates' response. Each top plate is loaded by a replica of what the converter hangs on it: one preamp input device (sg13_lv_pmos 32u/1u, four fingers) on a 4 uA tail mirrored from VDD, and the off three-device top-plate switch stack of sar_sample. At typ it lowers the top-plate gain to 0.962 from 0.981, the gain computed from the extracted capacitances of a bare plate, so it amounts to about 110 fF a plate. `giebel/dnl.py` turns the responses into differential bit weights and the worst DNL of the SAR transfer.
+The dac bench (`benches/dac.sp`) drives each bit line alone in an AC run and records both top plates' response. Each top plate is loaded by a replica of what the converter hangs on it: one preamp input device (sg13_lv_pmos 32u/1u, four fingers) on a 4 uA tail mirrored from VDD, and the off two-device top-plate switch stack of sar_sample. At typ it lowers the top-plate gain to 0.962 from 0.981, the gain computed from the extracted capacitances of a bare plate, so it amounts to about 110 fF a plate. `giebel/dnl.py` turns the responses into differential bit weights and the worst DNL of the SAR transfer.
 
 | corner | worst DNL | at code | weight 9 | weight 8 | weight 0 | top-plate gain |
 |---|---|---|---|---|---|---|
