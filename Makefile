@@ -59,6 +59,22 @@ model: dac-layout
 linearity: model
 	$(PYTHON) -m model.linearity $(MODEL_PARAMETERS) --draws $(LINEARITY_DRAWS) --table doc/linearity.csv
 
+# COMPARATOR OFFSET FROM MISMATCH
+# The table is written even when samples fail, so that each failure is named in it, and the target then fails.
+OFFSET_DIR := build/offset
+OFFSET_SAMPLES ?= 40
+
+.PHONY: offset
+offset:
+	status=0; \
+	for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) comparator --corner $$corner --samples $(OFFSET_SAMPLES) --schematic -j $(JOBS) \
+	        --out $(OFFSET_DIR)/$$corner || status=1; \
+	done; \
+	$(PYTHON) -m giebel.offset $(OFFSET_DIR) --corners $(CORNERS) --samples $(OFFSET_SAMPLES) \
+	    --table doc/comparator_offset.csv || status=1; \
+	exit $$status
+
 include doc/datasheet.mk
 
 # DAC NETLIST FROM THE PLACEMENT MAP

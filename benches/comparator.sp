@@ -2,9 +2,8 @@ comparator block bench
 
 .param per=357.142857n
 .param tstart=100n
-.param tramp0={tstart+2*per}
-.param tramp1={tstart+62*per}
-.param tpd={tstart+69*per}
+.param span=12.8m
+.param tpd={tstart+18*per}
 
 * SUPPLY
 vsupply supply 0 {vdd}
@@ -22,23 +21,42 @@ ven ensource 0 pwl(0 {vdd} {tpd} {vdd} {tpd+0.5n} 0)
 ren ensource en 100
 
 * CLOCK
-* 69 pulses, then held low for power-down
-vclock clocksource 0 pulse(0 {vdd} {tstart} 0.5n 0.5n 177.5n {per} 69)
+* 18 pulses, then held low for power-down
+vclock clocksource 0 pulse(0 {vdd} {tstart} 0.5n 0.5n 177.5n {per} 18)
 rclock clocksource clk 50
 
+* OFFSET SEARCH
+* Binary search over +-span on the decisions of edges 2 to 11, starting from 0 V. After each decision the
+* input steps toward the threshold by half the last step, so a threshold outside the span gives one-sided
+* decisions. A step is 1 ns of current into 1 nF, signed by comp, which the SR latch holds past the falling
+* edge. The tenth step only centres the input in the last bracket for the checks below.
+vwindow window 0 pwl(0 0
++ {tstart+2*per+178.5n} 0 {tstart+2*per+178.6n} {span/2} {tstart+2*per+179.5n} {span/2} {tstart+2*per+179.6n} 0
++ {tstart+3*per+178.5n} 0 {tstart+3*per+178.6n} {span/4} {tstart+3*per+179.5n} {span/4} {tstart+3*per+179.6n} 0
++ {tstart+4*per+178.5n} 0 {tstart+4*per+178.6n} {span/8} {tstart+4*per+179.5n} {span/8} {tstart+4*per+179.6n} 0
++ {tstart+5*per+178.5n} 0 {tstart+5*per+178.6n} {span/16} {tstart+5*per+179.5n} {span/16} {tstart+5*per+179.6n} 0
++ {tstart+6*per+178.5n} 0 {tstart+6*per+178.6n} {span/32} {tstart+6*per+179.5n} {span/32} {tstart+6*per+179.6n} 0
++ {tstart+7*per+178.5n} 0 {tstart+7*per+178.6n} {span/64} {tstart+7*per+179.5n} {span/64} {tstart+7*per+179.6n} 0
++ {tstart+8*per+178.5n} 0 {tstart+8*per+178.6n} {span/128} {tstart+8*per+179.5n} {span/128} {tstart+8*per+179.6n} 0
++ {tstart+9*per+178.5n} 0 {tstart+9*per+178.6n} {span/256} {tstart+9*per+179.5n} {span/256} {tstart+9*per+179.6n} 0
++ {tstart+10*per+178.5n} 0 {tstart+10*per+178.6n} {span/512} {tstart+10*per+179.5n} {span/512} {tstart+10*per+179.6n} 0
++ {tstart+11*per+178.5n} 0 {tstart+11*per+178.6n} {span/1024} {tstart+11*per+179.5n} {span/1024} {tstart+11*per+179.6n} 0 )
+bsearch 0 search i=v(window)*(v(comp) > v(vdd)/2 ? -1 : 1)
+csearch search 0 1n
+
 * INPUTS
-* differential command in volts: settle, slow ramp over 60 cycles, then large steps
+* differential command in volts: the search, then large steps about the threshold it found
 * steps land at falling clock edges, as the DAC switches
 vcm cm 0 0.45
-vdiff diff 0 pwl(
-+ 0 -3m {tramp0} -3m {tramp1} 3m
-+ {tstart+62*per+178.5n} 3m {tstart+62*per+179.5n} -0.84
-+ {tstart+63*per+178.5n} -0.84 {tstart+63*per+179.5n} 0.84
-+ {tstart+64*per+178.5n} 0.84 {tstart+64*per+179.5n} -0.84
-+ {tstart+65*per+178.5n} -0.84 {tstart+65*per+179.5n} 0.1m
-+ {tstart+66*per+178.5n} 0.1m {tstart+66*per+179.5n} 0.84
-+ {tstart+67*per+178.5n} 0.84 {tstart+67*per+179.5n} -0.1m
-+ {tstart+68*per+178.5n} -0.1m {tstart+68*per+179.5n} 0 )
+esearch threshold 0 search 0 1
+vdiff diff threshold pwl(
++ 0 0 {tstart+11*per+178.5n} 0 {tstart+11*per+179.5n} -0.84
++ {tstart+12*per+178.5n} -0.84 {tstart+12*per+179.5n} 0.84
++ {tstart+13*per+178.5n} 0.84 {tstart+13*per+179.5n} -0.84
++ {tstart+14*per+178.5n} -0.84 {tstart+14*per+179.5n} 0.1m
++ {tstart+15*per+178.5n} 0.1m {tstart+15*per+179.5n} 0.84
++ {tstart+16*per+178.5n} 0.84 {tstart+16*per+179.5n} -0.1m
++ {tstart+17*per+178.5n} -0.1m {tstart+17*per+179.5n} 0 )
 einp inpsource cm diff 0 0.5
 einn innsource cm diff 0 -0.5
 rinp inpsource inp 1k
@@ -51,7 +69,7 @@ xpre inp inn prep pren vbp en vdd 0 sar_preamp
 xlatch prep pren clk comp vdd 0 sar_latch
 cload comp 0 15f
 
-.save v(comp) v(clk) v(prep) v(pren) v(xpre.tail) v(vdd) v(inp) v(inn) i(vsupply)
+.save v(comp) v(clk) v(prep) v(pren) v(xpre.tail) v(vdd) v(diff) i(vsupply)
 
 .control
 * DC GAIN AND HEADROOM
@@ -63,30 +81,49 @@ echo "tail_vds_mv = $&tail_vds_mv"
 
 * TRANSIENT
 * the transient opens a new plot, so the timing constants are set after it
-tran 0.1n 27.8u
+tran 0.1n 9.54u
 let per = 357.142857e-9
 let tstart = 100e-9
-let tpd = tstart+69*per
+let tpd = tstart+18*per
 let tstop = tpd+3e-6
 let half = v(vdd)[0]/2
 let high = 0.9*v(vdd)[0]
 let low = 0.1*v(vdd)[0]
 
 * OFFSET
-* the ramp rises 0.1 mV a cycle from -3 mV at edge 2, so the first high decision brackets the offset
-let from = tstart+1.5*per
-meas tran tflip when v(comp)=$&half rise=1 from=$&from
-let edge = floor((tflip-tstart)/per)
-let offset_mv = -3+(edge-2)*0.1-0.05
-echo "offset_mv = $&offset_mv"
+* the threshold lies between the lowest trial decided high and the highest decided low
+let below = -1
+let above = 1
+let edge = 2
+while edge le 11
+  let tfire = tstart+edge*per
+  let tsample = tfire+177e-9
+  meas tran trial find v(diff) at=$&tfire
+  meas tran decision find v(comp) at=$&tsample
+  if decision gt half
+    if trial lt above
+      let above = trial
+    end
+  else
+    if trial gt below
+      let below = trial
+    end
+  end
+  let edge = edge+1
+end
+let found = (below gt -1) and (above lt 1)
+if found
+  let offset_mv = (below+above)/2*1e3
+  echo "offset_mv = $&offset_mv"
+end
 
 * DECISIONS
 * sampled just before each falling edge, as the logic samples comp
-compose edges values 2 62 63 64 65 66 67 68
-compose expect values 0 1 0 1 0 1 1 0
+compose edges values 12 13 14 15 16 17
+compose expect values 0 1 0 1 1 0
 let errors = 0
 let n = 0
-while n lt 8
+while n lt 6
   let tsample = tstart+edges[n]*per+177e-9
   meas tran decision find v(comp) at=$&tsample
   let bit = decision gt half
@@ -98,17 +135,16 @@ end
 echo "decision_errors = $&errors"
 
 * RESOLVE TIME
-* 0.1 mV right after a full-scale input of the other sign, both directions
+* 0.1 mV beyond the threshold right after a full-scale input of the other side, both directions
 * comp times are preset to zero, so a decision that is wrong or late gives a negative time, which fails a max limit
-* without an ngspice error that would void the other figures of a mismatch sample
 let compup = 0
 let compdown = 0
-let from = tstart+65.5*per
-let to = tstart+66*per+178e-9
+let from = tstart+14.5*per
+let to = tstart+15*per+178e-9
 meas tran clockup when v(clk)=$&half rise=1 from=$&from
 meas tran compup when v(comp)=$&high rise=1 from=$&from to=$&to
-let from = tstart+67.5*per
-let to = tstart+68*per+178e-9
+let from = tstart+16.5*per
+let to = tstart+17*per+178e-9
 meas tran clockdown when v(clk)=$&half rise=1 from=$&from
 meas tran compdown when v(comp)=$&low fall=1 from=$&from to=$&to
 let resolve_rise = (compup-clockup)*1e9
@@ -126,8 +162,9 @@ end
 echo "resolve_ns = $&resolve_ns"
 
 * SUPPLY
+* over the search's first nine cycles, before the full-scale steps
 let from = tstart+2*per
-let to = tstart+62*per
+let to = tstart+11*per
 meas tran isupply avg i(vsupply) from=$&from to=$&to
 let supply_ua = -isupply*1e6
 echo "supply_ua = $&supply_ua"
@@ -135,6 +172,14 @@ let from = tpd+2e-6
 meas tran ipd avg i(vsupply) from=$&from to=$&tstop
 let pd_current_na = -ipd*1e9
 echo "pd_current_na = $&pd_current_na"
+
+* SEARCH FAILURE
+* Every trial decided the same way, so the offset lies outside the span. Stop with an error and a non-zero
+* exit, because any offset printed here would be clipped to the span.
+if found eq 0
+  echo "error: no comparator threshold within the search span, every trial decided the same way"
+  quit 1
+end
 .endc
 
 .end

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from giebel import ammeter, plots
+from giebel import ammeter, offset, plots, power
 from giebel.cases import ROOT
 from giebel.measure import MeasurementError
 from model import evaluate, measures
@@ -25,6 +25,7 @@ LIMITS = ROOT / "signoff" / "giebel_sar.limits.toml"
 PROJECT = ROOT / "signoff" / "giebel_sar.toml"
 ARRAY_LIMITS = ROOT / "signoff" / "sar_cdac.limits.toml"
 LINEARITY = ROOT / "doc" / "linearity.csv"
+OFFSET_TABLE = offset.TABLE
 SHEET = ROOT / "doc" / "datasheet.md"
 LINEARITY_PLOT = "datasheet_linearity.png"
 SPECTRUM_PLOT = "datasheet_spectrum.png"
@@ -405,7 +406,7 @@ def build(reader, draw=True):
         if present(ours, signed) and abs(ours - signed) > 0.01 * abs(signed):
             reader.lack(f"blocks_{name} reads {ours} {unit} against {signed} {unit} in the sign-off run")
     converted = [(reader.figure(power_logs[TYPICAL], f"code_{index}"), reader.figure(block_log("power"), f"code_{index}"))
-                 for index in range(3)]
+                 for index in range(2 * len(power.RUNS))]
     if any(present(ours, theirs) and ours != theirs for ours, theirs in converted):
         reader.lack(f"blocks_power converted other codes than the power bench: {converted}")
     standby_label = netlist_label(BLOCKS / "standby_fast", reader)
@@ -615,8 +616,10 @@ def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias
                  for corner in names}
     spread_row("the same, in LSB at the plates (estimate)", noise_lsb, "LSB rms", 3, "none",
                "schematic noise, model attenuation, model runs")
-    spread_row("comparator offset, systematic, to the ramp's 0.1 mV step", model["offset_mv"], "mV", 2, "none",
-               "schematic, comparator ramp in the model runs; the middle of the step where the decision turned")
+    spread_row("comparator offset, systematic", model["offset_mv"], "mV", 3, "none",
+               "schematic, comparator bench's binary search to 0.025 mV in the model runs")
+    mismatch_rows, mismatch_run = offset_rows(OFFSET_TABLE, names, sheet.reader)
+    table += mismatch_rows
     spread_row("model against transistors, eight codes", agreement, "LSB", 0, limit(rows, "agreement"),
                f"model and {label}, agreement, sign-off run")
 
@@ -627,16 +630,51 @@ def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias
         "is the typical corner. The slow corner is ss at 1.08 V and -40 C and the fast corner ff at 1.32 V and "
         "125 C, with the passives at their matching extremes. The standby bench runs at the fast corner and the "
         "power bench at the typical corner alone, as the specification names them, so the other corners read "
-        "\"not run\". No trim exists, and every error includes the offset. The comparator's random offset "
-        "from device mismatch has no figure of its own: it is in the codes bench's mismatch samples, which draw "
-        "the kit's mismatch for every MOS device, resistor and capacitor, and not in the model, whose offset is "
-        "the schematic's.",
+        "\"not run\". No trim exists, and every error includes the offset. "
+        + ("The comparator's random offset from device mismatch is given by its mean and sigma over the mismatch "
+           "samples of `make offset`, which runs the comparator bench on the schematic with the kit's mismatch on "
+           "every MOS device." if mismatch_run else
+           f"The comparator's random offset from device mismatch has no figure here, because `make offset` was "
+           f"not run ({relative(OFFSET_TABLE)} is missing).")
+        + " That offset also acts in the codes bench's mismatch samples, which draw the kit's mismatch for every "
+        "MOS device, resistor and capacitor, but not in the model, whose offset is the schematic's.",
         "",
         "The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis and its "
         "devices are silent in transient. The SNDR rests on it and is therefore an estimate too.",
         "",
     )
     sheet.table(["parameter", "min", "typ", "max", "unit", "limit", "basis and run"], table)
+
+
+def offset_rows(path, names, reader):
+    """Rows of the comparator's offset from mismatch, and whether make offset's table was found."""
+    parameters = ("comparator offset from mismatch, mean", "the same, sigma")
+    if not path.is_file():
+        return [[name, "not run", "not run", "not run", "mV", "none", f"`make offset` not run, no {relative(path)}"]
+                for name in parameters], False
+    try:
+        found = offset.statistics(offset.read_table(path))
+    except offset.OffsetError as error:
+        raise MeasurementError(str(error)) from None
+    counts = {corner: found[corner][0] for corner in names if corner in found}
+    if len(set(counts.values())) == 1 and len(counts) == len(names):
+        basis = f"{next(iter(counts.values()))} samples a corner"
+    else:
+        basis = ", ".join(f"{count} samples at {corner}" for corner, count in counts.items())
+    basis = f"schematic, `make offset`, {basis} with fixed seeds, {relative(path)}"
+    failures = [f"{found[corner][1]} at {corner}" for corner in counts if found[corner][1]]
+    if failures:
+        basis += f", failed samples left out: {', '.join(failures)}"
+    rows = []
+    for index, name in enumerate(parameters):
+        values = {}
+        for corner in names:
+            value = found[corner][2 + index] if corner in found else None
+            values[corner] = value if value is not None else reader.lack(
+                f"{relative(path)}: no {name.split(', ')[-1]} at {corner}")
+        least, typical, greatest = spread(values)
+        rows.append([name, at(least, 2, values), number(typical, 2), at(greatest, 2, values), "mV", "none", basis])
+    return rows, True
 
 
 def linearity_section(sheet, rows, model, corner, plotted):

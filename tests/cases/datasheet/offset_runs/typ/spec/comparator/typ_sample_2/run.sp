@@ -1,0 +1,2 @@
+comparator block bench
+.option seed=2 method=gear reltol=1e-4 rshunt=1e12
