@@ -26,7 +26,8 @@ vinn vinn 0 pwl(0 {0.45-vd0/2} 3.25u {0.45-vd0/2} 3.26u {0.45-vd1/2} 8.25u {0.45
 + 23.25u {0.45-vd4/2} 23.26u {0.45-vd5/2} 28.25u {0.45-vd5/2} 28.26u {0.45-vd6/2}
 + 33.25u {0.45-vd6/2} 33.26u {0.45-vd7/2} 38.25u {0.45-vd7/2} 38.26u {0.45-vd8/2})
 
-.tran 2n 46.4u
+* steps of up to 5 ns between edges; 2 ns gave the same codes at typ and took 22% more time points
+.tran 2n 46.4u 0 5n
 
 .control
 save valid xdut.tps vinp vinn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9

@@ -1,18 +1,17 @@
-giebel-sar power: three conversions at 200 kS/s, logic on kit cells
+giebel-sar power: two conversions at 200 kS/s, logic on kit cells
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/build/logic/sar_ctrl.spice
 .include $ROOT/benches/fixture_chip.spice
 
 * INPUTS
 * PD falls at 0.2 us and frames start at 0.89 us, on the second clock edge after the logic's reset comes free at
-* every corner; each input changes during the bit cycles of the frame before the one that converts it
+* every corner; the input changes during the bit cycles of the first frame. giebel/power.py sets both codes.
 .param vd0 = {(722-511.5)*lsb}
 .param vd1 = {(137-511.5)*lsb}
-.param vd2 = {(886-511.5)*lsb}
 
 vpd pd_source 0 pwl(0 {vdd} 0.2u {vdd} 0.2005u 0)
-vinp vinp 0 pwl(0 {0.45+vd0/2} 3.25u {0.45+vd0/2} 3.26u {0.45+vd1/2} 8.25u {0.45+vd1/2} 8.26u {0.45+vd2/2})
-vinn vinn 0 pwl(0 {0.45-vd0/2} 3.25u {0.45-vd0/2} 3.26u {0.45-vd1/2} 8.25u {0.45-vd1/2} 8.26u {0.45-vd2/2})
+vinp vinp 0 pwl(0 {0.45+vd0/2} 3.25u {0.45+vd0/2} 3.26u {0.45+vd1/2})
+vinn vinn 0 pwl(0 {0.45-vd0/2} 3.25u {0.45-vd0/2} 3.26u {0.45-vd1/2})
 
 * SOLVER
 * The logic's reset comes free between 0.26 us (fast) and 0.37 us (slow), where sar_io's Schmitt trigger switches.
@@ -23,8 +22,8 @@ vinn vinn 0 pwl(0 {0.45-vd0/2} 3.25u {0.45-vd0/2} 3.26u {0.45-vd1/2} 8.25u {0.45
 vsteps steps 0 pulse(0 1 0.22u 0.1n 0.1n 0.1n 0.4n 500)
 rsteps steps 0 1meg
 
-* the third conversion's code is read half a period after its VALID, at 15.89 us
-.tran 2n 16u
+* the second conversion's code is read half a period after its VALID, at 10.89 us, where the third frame starts
+.tran 2n 11u
 
 .control
 save vvdd#branch vvref#branch vibias#branch valid xdut.tps xdut.vddl dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9

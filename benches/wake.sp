@@ -15,7 +15,8 @@ vinn vinn 0 {0.45-wake_vdiff/2}
 * long power-down: VCM and the top plates start discharged
 .ic v(xdut.vcm)=0 v(xdut.topp)=0 v(xdut.topn)=0
 
-.tran 2n {wake_stop}
+* steps of up to 5 ns between edges, as in the codes deck
+.tran 2n {wake_stop} 0 5n
 
 .control
 save pd xdut.rst valid ready xdut.tps dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9

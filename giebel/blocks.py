@@ -113,20 +113,31 @@ def power_lines(measured, vdd, vref):
     return lines
 
 
+def averaged(readings):
+    count = len(readings)
+    rails = {supply: sum(one.rails[supply] for one in readings) / count for supply in readings[0].rails}
+    pins = {meter: sum(one.pins[meter] for one in readings) / count for meter in readings[0].pins}
+    return Reading(rails, pins)
+
+
 def power_bench():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
-    main_table, table, meters = run(power.TEMPLATE, "cosim", {}, view="cosim")
+    readings, codes = [], []
+    for name, codes_of_run in power.RUNS.items():
+        main_table, table, meters = run(power.TEMPLATE, f"cosim_{name}", power.parameters(codes_of_run), view="cosim")
 
-    # frames, window and codes as the power bench reads them
-    whole = measure.power_case(main_table, vdd, vref, power.PERIOD, power.FRAMES)
-    measured = reading(table, meters, *whole.window)
-    own = measured.rails["vdd"] * vdd + measured.rails["vref"] * vref
-    if abs(own - (whole.supply + whole.reference)) > 1e-6 * abs(own):
-        raise measure.MeasurementError(f"{own:.6g} W over the frames read here, {whole.supply + whole.reference:.6g} W "
-                                       "by the power bench's reading")
-    lines = [f"code_{number} = {code}" for number, code in enumerate(whole.codes)]
-    return lines + power_lines(measured, vdd, vref)
+        # frames, window and codes as the power bench reads them
+        whole = measure.power_case(main_table, vdd, vref, power.PERIOD, power.FRAMES)
+        measured = reading(table, meters, *whole.window)
+        own = measured.rails["vdd"] * vdd + measured.rails["vref"] * vref
+        if abs(own - (whole.supply + whole.reference)) > 1e-6 * abs(own):
+            raise measure.MeasurementError(f"{own:.6g} W over the frames read here, "
+                                           f"{whole.supply + whole.reference:.6g} W by the power bench's reading")
+        readings.append(measured)
+        codes += whole.codes
+    lines = [f"code_{number} = {code}" for number, code in enumerate(codes)]
+    return lines + power_lines(averaged(readings), vdd, vref)
 
 
 BENCHES = {"standby": standby_bench, "power": power_bench}

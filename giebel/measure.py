@@ -214,6 +214,14 @@ def power_case(path, vdd, vref, period, frames):
                  vddl_low)
 
 
+def joined(runs):
+    """One Power of several runs: their frames' power averaged, every code in order, VDDL's lowest point of all."""
+    if not runs:
+        raise MeasurementError("no power run to join")
+    return Power(sum(run.supply for run in runs) / len(runs), sum(run.reference for run in runs) / len(runs),
+                 [code for run in runs for code in run.codes], vddl_low=min(run.vddl_low for run in runs))
+
+
 def power_figures(gates, cosim, vdd):
     """Figures of the gate view, the codes that differ from the d_cosim view's, and the gate view's VDDL droop.
 

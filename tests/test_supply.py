@@ -137,6 +137,24 @@ def test_power_counts_codes_that_differ_in_either_view(gates, cosim, mismatches)
     assert f"code_mismatches = {mismatches}" in lines
 
 
+def test_joined_runs_average_their_frames_and_keep_every_code():
+    runs = [measure.Power(10e-6, 2e-6, [722, 137], vddl_low=1.15), measure.Power(14e-6, 1e-6, [137, 886], vddl_low=1.17)]
+    joined = measure.joined(runs)
+    assert joined.supply == pytest.approx(12e-6)
+    assert joined.reference == pytest.approx(1.5e-6)
+    assert joined.codes == [722, 137, 137, 886]
+    assert joined.vddl_low == pytest.approx(1.15)
+    with pytest.raises(measure.MeasurementError):
+        measure.joined([])
+
+
+def test_power_runs_cover_the_frames_of_one_long_run():
+    from giebel import power
+    assert [codes for codes in power.RUNS.values()] == [(722, 137), (137, 886)]
+    assert list(power.cases()) == ["gates_a", "gates_b", "cosim_a", "cosim_b"]
+    assert power.cases()["gates_b"] == {"vd0": "{(137-511.5)*lsb}", "vd1": "{(886-511.5)*lsb}"}
+
+
 def test_power_fails_without_conversions():
     for gates, cosim in (([], []), ([722], []), ([], [722])):
         with pytest.raises(measure.MeasurementError):
