@@ -125,7 +125,12 @@ cwbnt bnt 0 5f
 .control
 save topp topn vcm tps trk en bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt
 run
-write step.raw
+
+* HOLD TABLE
+* plates and bit lines over both frames, from which the model fit takes the lines' levels
+set wr_singlescale
+set wr_vecnames
+wrdata hold.txt topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt
 
 let lsb = 2*vref/1024
 let half = vdd/2

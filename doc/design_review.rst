@@ -9,7 +9,8 @@ Rows 12 to 14 were found in simulation while the first cut was built. Rows R1
 to R8 come from a review of the first circuit, which read every file and ran
 two conversions with their inner nodes saved at the slow and fast corners, and
 from a reading of the plan for the remaining work. Rows R9 and R10 come from a
-review of the whole design after the specification was met.
+review of the whole design after the specification was met, and rows R11 and
+R12 from the same review.
 
 .. list-table::
    :header-rows: 1
@@ -268,3 +269,24 @@ review of the whole design after the specification was met.
        sign-off run build/signoff/giebel_sar (codes 722, 137 and 886 in
        both views; droop 2.57% at slow, 2.87% at typ, 4.32% at fast);
        doc/design_notes.md, section VDDL droop.
+   * - R11
+     - The model near transitions: at fast, an input 0.1 LSB above the
+       1022|1023 transition converted exactly on transistors and one code
+       low in the model. The leakage term drew straight lines from the off
+       top-plate switch's current at 0.42 V from VCM, integrated half of
+       each trial at the kept code, and the model stepped the bit lines by
+       VREF. The tracking term left out the top-plate switch. The agreement
+       bench's mid-code inputs showed none of it.
+     - minor
+     - The leakage is one conductance towards VCM, fitted to the step
+       bench's hold drift for codes 1015 and 8, over each trial's whole
+       period. The bit lines step by the drivers' swing read from the step
+       bench's hold (899.47 mV at fast). The tracking delay counts the
+       top-plate switch. benches/near.sp converts six inputs 0.1 to 0.2 LSB
+       beside the transitions at both ends and at the major carry, each
+       after a large step, and the agreement bench prints near_diff_lsb.
+     - project row near_agreement (0 LSB) at every corner in the sign-off
+       run; agreement runs at slow and fast with the new model read 0 on
+       all fourteen inputs (/work/scratch/r11/agree_slow, agree_fast);
+       doc/design_notes.md, section Model near transitions.
+

@@ -1,4 +1,4 @@
-"""Agreement bench: the eight fixed inputs on the whole circuit and in the model fitted at the same corner."""
+"""Agreement bench: the whole circuit against the model fitted at the same corner, on the eight fixed inputs and on inputs beside transitions."""
 
 import os
 import sys
@@ -14,12 +14,14 @@ from model.converter import Converter
 from model.fit import FitError
 
 PERIOD = 1 / 2.8e6
-TEMPLATE = ROOT / "benches" / "codes.sp"
+TEMPLATES = {"codes": ROOT / "benches" / "codes.sp", "near": ROOT / "benches" / "near.sp"}
+# conversion order of benches/near.sp: each input 0.1 to 0.2 LSB beside a transition
+NEAR_CODES = (1023, 0, 512, 1022, 511, 1)
 
 
-def transistor_conversions(vdd):
-    """(vinp, vinn, code) of every conversion of the codes deck, inputs read at their sampling edge."""
-    table_path = run_cases(TEMPLATE, {"codes": {}}, workers=1)["codes"]
+def transistor_conversions(deck, vdd):
+    """(vinp, vinn, code) of every conversion of a deck, inputs read at their sampling edge."""
+    table_path = run_cases(TEMPLATES[deck], {deck: {}}, workers=1)[deck]
     table = measure.read_table(table_path, measure.CODES_COLUMNS)
     rows = []
     for moment, code in measure.conversions(table, vdd, PERIOD):
@@ -45,11 +47,13 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "0.9"))
     try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            transistors = pool.submit(transistor_conversions, vdd)
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            transistors = {deck: pool.submit(transistor_conversions, deck, vdd) for deck in TEMPLATES}
             fitted = pool.submit(lambda: corner_fit(directory / "model"))
-            rows, fit = transistors.result(), fitted.result()
-        triples = compare(rows, Converter(fit.parameters), vref)
+            fit = fitted.result()
+            converter = Converter(fit.parameters)
+            triples = compare(transistors["codes"].result(), converter, vref)
+            near = compare(transistors["near"].result(), converter, vref, NEAR_CODES)
     except (FitError, measure.MeasurementError, KeyError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
@@ -58,6 +62,10 @@ def main():
         print(f"code_{ideal} = {transistor}")
         print(f"model_{ideal} = {model}")
     print(f"max_diff_lsb = {max(abs(transistor - model) for _, transistor, model in triples)}")
+    for ideal, transistor, model in near:
+        print(f"near_code_{ideal} = {transistor}")
+        print(f"near_model_{ideal} = {model}")
+    print(f"near_diff_lsb = {max(abs(transistor - model) for _, transistor, model in near)}")
     return 0
 
 

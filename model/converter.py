@@ -23,11 +23,6 @@ LINES = [str(bit) for bit in reversed(range(BITS))] + ["t"]
 BOLTZMANN = 1.380649e-23
 PERIOD = 1 / 2.8e6
 
-# FRAME TIMING, IN CLOCK PERIODS FROM THE FRAME START
-SAMPLE = 2.5
-FIRST_TRIAL = 3.5
-DECISIONS = [4.0 + step for step in range(BITS)]  # rising edges that fire the comparator
-
 
 def net_names():
     """Driven nets in the order of the columns of B: both sides' bit lines, then vss and the external load."""
@@ -43,7 +38,7 @@ class Parameters:
 
     coupling: np.ndarray             # B, 2 x len(NETS), farad
     mutual: float = 0.0              # topp to topn, farad
-    vref: float = 0.9
+    vref: float = 0.9                # the drivers' swing on the bit lines (step bench's hold)
     vcm: float = 0.45
     input_cm: float = 0.45
     offset: float = 0.0              # comparator, volts at its input, topn - topp
@@ -52,10 +47,9 @@ class Parameters:
     source_resistance: float = 1e3   # per side, ohm
     ron_levels: np.ndarray = field(default_factory=lambda: np.array([0.0, 0.9]))
     ron_side: np.ndarray = field(default_factory=lambda: np.zeros(2))   # ohm, all gates of a side in parallel
+    ron_top: float = 0.0             # ohm, top-plate switch at VCM (sample_ron bench), in series while tracking
     memory: float = 0.0              # share of a bottom-plate step left on the plates at sampling
-    leak_low: float = 0.0            # A charging a plate held leak_swing below VCM
-    leak_high: float = 0.0           # A charging a plate held leak_swing above VCM
-    leak_swing: float = 0.42         # V from VCM at which the leak currents were measured
+    leak_conductance: float = 0.0    # S, each plate towards VCM, fitted to the step bench's hold drift
     sampling_noise: bool = False     # kT/C on the plates at sampling
     comparator_noise: bool = False
 
@@ -173,18 +167,41 @@ class Converter:
 
     # DYNAMIC CONVERSION
     def track_delay(self, v):
-        """First-order delay of a side's sampling network at input level v."""
+        """First-order delay of a side's sampling network at input level v.
+
+        The charge on a side's array flows through the source, the bottom-plate gates and the
+        top-plate switch in series, so all three set the delay.
+        """
         ron = np.interp(v, self.p.ron_levels, self.p.ron_side)
-        return (self.p.source_resistance + ron) * self.p.side_capacitance("p")
+        return (self.p.source_resistance + ron + self.p.ron_top) * self.p.side_capacitance("p")
 
     def leak_current(self, deviation):
         """Current charging a plate that sits deviation volts from VCM.
 
-        Straight lines from none at VCM to the currents measured at either side,
-        since the switch sees no drain-source voltage at VCM.
+        The step bench's hold sees only the plates' difference, and the two plates of a
+        differential array always sit equally far either side of VCM, so only the odd part of
+        the plates' leakage reaches a decision. It is taken as one conductance towards VCM.
         """
-        share = deviation / self.p.leak_swing
-        return np.where(deviation < 0, -share * self.p.leak_low, share * self.p.leak_high)
+        return -self.p.leak_conductance * deviation
+
+    def trial_plates(self, vinp, vinn, code):
+        """Plate deviations from VCM at each trial of a known code, shape (bits, ..., 2), with no leakage."""
+        vinp, vinn = np.broadcast_arrays(np.asarray(vinp, float), np.asarray(vinn, float))
+        fixed = self.plate_base - vinp[..., None] * self.plate_per_input[0] - vinn[..., None] * self.plate_per_input[1]
+        powers = 1 << np.arange(BITS)
+        kept = np.zeros(vinp.shape, dtype=int)
+        deviations = []
+        for bit in reversed(range(BITS)):
+            trial = kept | (1 << bit)
+            bits = ((trial[..., None] & powers) > 0).astype(float)
+            deviations.append(fixed + bits @ self.plate_per_bit)
+            kept = np.where(np.asarray(code) & (1 << bit), trial, kept)
+        return np.array(deviations)
+
+    def hold_drift(self, vinp, vinn, code):
+        """topp - topn that leakage adds from sampling to the end of the last trial of a known code."""
+        charge = self.leak_current(self.trial_plates(vinp, vinn, code)).sum(axis=0) * PERIOD
+        return -self.difference(charge @ self.inverse.T)
 
     def convert(self, vinp, vinn, previous=None, rng=None):
         """Codes for one conversion of each sampled pair (arrays of equal shape).
@@ -210,28 +227,26 @@ class Converter:
         leaked = np.zeros(vinp.shape + (2,))
         fixed = plates0 + self.plate_base - vinp[..., None] * self.plate_per_input[0] \
             - vinn[..., None] * self.plate_per_input[1]
-        leaking = bool(p.leak_low or p.leak_high)
+        leaking = bool(p.leak_conductance)
         powers = 1 << np.arange(BITS)
 
         def plates_at(trial_code):
             bits = ((trial_code[..., None] & powers) > 0).astype(float)
             return fixed + bits @ self.plate_per_bit + leaked @ self.inverse.T
 
-        moment = FIRST_TRIAL
-        for step, bit in enumerate(reversed(range(BITS))):
+        for bit in reversed(range(BITS)):
             trial = code | (1 << bit)
-            decision_time = DECISIONS[step]
             if leaking:
-                before = plates_at(trial)
-                leaked = leaked + self.leak_current(before - p.vcm) * (decision_time - moment) * PERIOD
+                # a trial's levels hold for a whole period, from its falling edge to the next,
+                # and the comparator decides half way
+                current = self.leak_current(plates_at(trial) - p.vcm)
+                leaked = leaked + current * 0.5 * PERIOD
             seen = self.difference(plates_at(trial))
             if p.comparator_noise:
                 seen = seen + p.noise * rng.standard_normal(seen.shape)
             code = np.where(seen > p.offset, trial, code)
             if leaking:
-                # the plates move to the kept code at the next falling edge and stay until the next decision
-                leaked = leaked + self.leak_current(plates_at(code) - p.vcm) * 0.5 * PERIOD
-                moment = decision_time + 0.5
+                leaked = leaked + current * 0.5 * PERIOD
         return code
 
     def convert_sequence(self, vinp, vinn, first_previous=None, rng=None):

@@ -26,9 +26,9 @@ CODES_ORDER = (1015, *FIXED_CODES)
 
 # one error term at a time on the extracted array, to show which costs most
 TERMS = {
-    "tracking": {"ron_side"},
+    "tracking": {"ron_side", "ron_top"},
     "memory": {"memory"},
-    "leakage": {"leak_low", "leak_high"},
+    "leakage": {"leak_conductance"},
     "ktc": {"sampling_noise"},
     "comparator_noise": {"comparator_noise"},
 }
@@ -92,7 +92,7 @@ def dynamic(parameters):
 def bare(parameters):
     """The same array with every other error term off."""
     return Converter(replace(parameters, offset=0.0, noise=0.0, ron_side=np.zeros_like(parameters.ron_side),
-                             memory=0.0, leak_low=0.0, leak_high=0.0,
+                             ron_top=0.0, memory=0.0, leak_conductance=0.0,
                              sampling_noise=False, comparator_noise=False))
 
 

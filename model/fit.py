@@ -3,7 +3,7 @@
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +11,7 @@ import numpy as np
 from giebel.cases import ROOT, expand_text, run_ngspice
 from giebel.measure import MeasurementError
 from giebel.write_cdac import ports as array_ports
-from model.converter import LINES, NETS, SIDES, Parameters
+from model.converter import LINES, NETS, PERIOD, SIDES, Converter, Parameters
 
 DECKS = {
     "unit_cap": ROOT / "benches" / "unit_cap.sp",
@@ -220,6 +220,46 @@ def mismatch_draws(array, sigma_um, count, seed):
     return [{key: rng.standard_normal(counts[key]) * sigma for key in keys} for _ in range(count)]
 
 
+# HOLD
+HOLD_NETS = ["topp", "topn", *[f"b{side}{line}" for side in SIDES for line in LINES]]
+LAST_TRIALS = (13.5, 27.5)  # clock periods, where the step bench reads its drifts
+
+
+def line_swing(table, vcm, period):
+    """The drivers' high level less their low level at the last trial of both frames of the step bench.
+
+    The reference's source resistance and the lines' own leakage set both levels, so the DAC's
+    steps are this swing and not VREF.
+    """
+    time, columns = table[0], dict(zip(HOLD_NETS, table[1:]))
+    weights = np.array([2 ** int(line) if line != "t" else 1 for side in SIDES for line in LINES], float)
+    swings = []
+    for moment in LAST_TRIALS:
+        levels = np.array([np.interp(moment * period - 5e-9, time, columns[net]) for net in HOLD_NETS[2:]])
+        high, low = levels > vcm, levels < vcm
+        if not high.any() or not low.any():
+            raise FitError(f"step: at {moment} periods the bit lines are not split about VCM: {levels}")
+        swings.append(np.average(levels[high], weights=weights[high]) - np.average(levels[low], weights=weights[low]))
+    return float(np.mean(swings))
+
+
+def hold_conductance(parameters, attenuation, drifts_lsb, lsb):
+    """Plate leakage towards VCM that gives the step bench's hold drifts, least squares over its two codes.
+
+    The bench drives the trials of each code itself, with the latch parked, and reads topp - topn at
+    the end of the last trial against the value sampled, less what the DAC moved.
+    """
+    unit_leak = Converter(replace(parameters, leak_conductance=1.0))
+    unit = attenuation * lsb
+    modelled, measured = [], []
+    for code, drift in zip((STEP_FROM, STEP_TO), drifts_lsb):
+        half = (code - 511.5) * lsb / 2
+        modelled.append(float(unit_leak.hold_drift(parameters.input_cm + half, parameters.input_cm - half, code)))
+        measured.append(drift * unit)
+    modelled, measured = np.array(modelled), np.array(measured)
+    return float(modelled @ measured / (modelled @ modelled))
+
+
 # FIT
 @dataclass
 class Fit:
@@ -256,17 +296,20 @@ def fit(directory, header, netlist, corner_temperature, vref, workers=2):
     ron_figures, ron_folder = results["sample_ron"]
     levels, ron_p, ron_n = read_columns(ron_folder / "ron.txt", ["ronp", "ronn"])
     ron_side = 1e3 * np.maximum(ron_p, ron_n)
-    leak_topp, leak_topn = need(ron_figures, "sample_ron", "leak_topp", "leak_topn")
+    ron_top = 1e3 * need(ron_figures, "sample_ron", "tps_ron_kohm")[0]
 
     offset_mv = need(results["comparator"][0], "comparator", "offset_mv")[0]
     noise_uv = need(results["noise"][0], "noise", "noise_uv")[0]
     if not noise_uv > 0:
         raise FitError(f"noise: {noise_uv} uV is no noise figure")
 
+    swing = line_swing(read_columns(results["step"][1] / "hold.txt", HOLD_NETS), vref / 2, PERIOD)
     parameters = Parameters(
-        coupling=matrix, mutual=mutual, vref=vref, vcm=vref / 2, offset=offset_mv * 1e-3,
+        coupling=matrix, mutual=mutual, vref=swing, vcm=vref / 2, input_cm=vref / 2, offset=offset_mv * 1e-3,
         noise=noise_uv * 1e-6, temperature=corner_temperature, ron_levels=levels, ron_side=ron_side,
-        memory=memory, leak_low=-leak_topp, leak_high=-leak_topn)
+        ron_top=ron_top, memory=memory)
+    conductance = hold_conductance(parameters, attenuation, (drift_first, drift_second), 2 * vref / 1024)
+    parameters = replace(parameters, leak_conductance=conductance)
 
     figures = {
         "unit_ff": unit * 1e15,
@@ -279,8 +322,10 @@ def fit(directory, header, netlist, corner_temperature, vref, workers=2):
         "ron_min_kohm": ron_side.min() / 1e3,
         "ron_max_kohm": ron_side.max() / 1e3,
         "memory_ppm": memory * 1e6,
-        "leak_low_na": -leak_topp * 1e9,
-        "leak_high_na": -leak_topn * 1e9,
+        "line_swing_mv": swing * 1e3,
+        "ron_top_kohm": ron_top / 1e3,
+        "track_delay_ns": Converter(parameters).track_delay(vref / 2) * 1e9,
+        "leak_ns": conductance * 1e9,
         "step_drift_lsb": max(abs(drift_first), abs(drift_second)),
     }
     return Fit(parameters, array, unit, figures)

@@ -3,7 +3,8 @@ import pytest
 
 from model import measures
 from model.converter import Converter, Parameters, ideal_code, ideal_coupling
-from model.fit import FitError, coupling, kit_mismatch, read_array, read_columns, read_figures, unit_counts
+from model.fit import (FitError, coupling, hold_conductance, kit_mismatch, read_array, read_columns, read_figures,
+                       unit_counts)
 
 
 def ideal_edges():
@@ -107,19 +108,48 @@ def test_offset_moves_codes_down_by_its_size():
     assert converter.convert(*converter.inputs(x))[0] == 522 - 3
 
 
-def test_leak_follows_the_measured_currents_on_either_side():
-    # charging the low plate and discharging the high one both pull toward VCM
-    converter = Converter.ideal(leak_low=1e-9, leak_high=-2e-9)
-    assert converter.leak_current(np.array([-0.42]))[0] == pytest.approx(1e-9)
-    assert converter.leak_current(np.array([-0.21]))[0] == pytest.approx(0.5e-9)
-    assert converter.leak_current(np.array([0.42]))[0] == pytest.approx(-2e-9)
+def test_leak_pulls_each_plate_towards_vcm():
+    converter = Converter.ideal(leak_conductance=2e-9)
+    assert converter.leak_current(np.array([-0.42]))[0] == pytest.approx(0.84e-9)
+    assert converter.leak_current(np.array([0.21]))[0] == pytest.approx(-0.42e-9)
     assert converter.leak_current(np.array([0.0]))[0] == 0
 
-    # a large leak into the low plate over the hold reads as a higher input
+    # a large leak over the hold pulls a low input's trials towards mid-scale
     quiet = Converter.ideal()
-    leaky = Converter.ideal(leak_low=5e-6, leak_high=-5e-6)
+    leaky = Converter.ideal(leak_conductance=5e-4)
     x = np.array([-300.5])
-    assert leaky.convert(*leaky.inputs(x))[0] != quiet.convert(*quiet.inputs(x))[0]
+    assert leaky.convert(*leaky.inputs(x))[0] > quiet.convert(*quiet.inputs(x))[0]
+
+
+def test_hold_drift_is_linear_in_the_leak_and_odd_in_the_code():
+    lsb = 2 * 0.9 / 1024
+    drifts = {}
+    for code in (1015, 8):
+        half = (code - 511.5) * lsb / 2
+        drifts[code] = [float(Converter.ideal(leak_conductance=g).hold_drift(0.45 + half, 0.45 - half, code))
+                        for g in (1e-9, 2e-9)]
+    assert drifts[1015][0] > 0
+    assert drifts[1015][1] == pytest.approx(2 * drifts[1015][0])
+    assert drifts[8][0] == pytest.approx(-drifts[1015][0], rel=0.05)
+
+
+def test_hold_conductance_gives_back_the_bench_drift():
+    lsb = 2 * 0.9 / 1024
+    truth = Converter.ideal(leak_conductance=3e-9)
+    attenuation = 0.95
+    drifts = []
+    for code in (1015, 8):
+        half = (code - 511.5) * lsb / 2
+        drifts.append(float(truth.hold_drift(0.45 + half, 0.45 - half, code)) / (attenuation * lsb))
+    assert hold_conductance(Converter.ideal().p, attenuation, drifts, lsb) == pytest.approx(3e-9)
+
+
+def test_track_delay_counts_the_top_plate_switch():
+    without = Converter.ideal(ron_side=np.array([200.0, 200.0]))
+    with_switch = Converter.ideal(ron_side=np.array([200.0, 200.0]), ron_top=10e3)
+    capacitance = without.p.side_capacitance("p")
+    assert without.track_delay(0.45) == pytest.approx(1.2e3 * capacitance)
+    assert with_switch.track_delay(0.45) == pytest.approx(11.2e3 * capacitance)
 
 
 # EXTRACTED ARRAY

@@ -184,7 +184,7 @@ VDDL is off in power-down, so a MOS decap there costs no standby current. The de
 | 9.9 pF PMOS, 800 um2 | 4.50% | | 7.41%, over 5% | build/work/power_slow, power_fast |
 | 19.8 pF PMOS, 1600 um2 (kept) | 2.57% | 2.87% | 4.32% | build/work/r2/power_slow, power_typ, power_fast, and the same in the sign-off run build/signoff/giebel_sar |
 
-The droop is VDDL's lowest point below VDD from the first track to the third code, from the power bench (`signoff sim signoff/giebel_sar.toml power --corner CORNER`, schematic, extracted array, logic on kit cells); in every run of the last two rows the three codes (722, 137, 886) equal d_cosim's. 9.9 pF, the first size tried, missed 5% at fast, where an edge draws most charge, so the decap was doubled. MIM of 19.8 pF would take about 13200 um2.
+The droop is VDDL's lowest point below VDD from the first track to the last code, from the power bench (`signoff sim signoff/giebel_sar.toml power --corner CORNER`, schematic, extracted array, logic on kit cells); in every run of the last two rows the codes (722, 137, 886) equal d_cosim's. These runs converted the three codes in one run; the bench now splits them over two runs (section Power bench in two runs), which read 2.57% at slow and 4.31% at fast (/work/scratch/power/slow and fast). 9.9 pF, the first size tried, missed 5% at fast, where an edge draws most charge, so the decap was doubled. MIM of 19.8 pF would take about 13200 um2.
 
 ### Bit lines and driver gates at the worst edges
 
@@ -208,3 +208,33 @@ The power deck was run again with the bit lines of bits 9, 8, 5 and 0, their dri
 - At each track start VCM falls by up to 0.2 V at slow (to 0.25 V, about 10 ns after the edge) while the bottom plates step to the next input through the opened top plates, and bit lines 8 and 5 go up to 0.16 V above VREF, below VDD, for about 2 ns. The junctions this forward-biases conduct nothing measurable at 0.16 V, and VCM recovers well before sampling. This is the sampling network's behaviour and the same with either decap size.
 - The reset release's trip takes 0.32 ns from 90% to 10% of rst at slow and 0.18 ns at fast, with one crossing of VDD/2, in these runs with breakpoints over the release window.
 - With the larger decap VDDL rises in 31 to 35 ns after PD instead of 3 to 5 ns, and the reset release, which waits for VDDL, comes 12 to 14 ns later than with 0.5 pF (doc/io_notes.md). VDDL's charge, 21 pC at slow, is drawn from VDD over those 35 ns, about 0.6 mA on average and at most about 2 mA (VDD across the header's 0.5 kOhm at ss). In power-down the clamp takes VDDL below 10% of VDD 68 ns after PD rises at slow (a copy of the io_wake deck with a 400 ns PD pulse, build/work/clamp_slow).
+
+## Power bench in two runs
+
+One run of the power deck with the logic on kit cells converted 722, 137 and 886 after the release and took about 22 minutes on one thread at slow and fast. Its slow and fast runs, which only the project rows need, start after every locked row's run, so they set the length of the whole sign-off and of CI (58.7 minutes, 27 of them on these two runs). The bench now makes two runs side by side, each converting two codes after the release: 722 then 137, and 137 then 886. Each is measured over its second frame, so the two frames are the same transitions as the second and third frames of the single run, and the active power is their mean. The d_cosim runs for the codes and the analog power are split the same way. The kit-cell runs simulate 11 us instead of 16 us.
+
+| figure | one run, three frames (sign-off run of the last release) | two runs, two frames each |
+|---|---|---|
+| VDDL droop, slow | 2.57% | 2.57% |
+| VDDL droop, fast | 4.32% | 4.31% |
+| codes, kit cells and d_cosim | 722, 137, 886 | 722, 137, 137, 886 |
+| wall time at slow and fast, with other simulations beside it | 27 minutes | 21 minutes, with about 11 processes on the 8 cores |
+
+The two-run figures come from `signoff sim signoff/giebel_sar.toml power --corner CORNER --out /work/scratch/power/CORNER` (schematic, extracted array). The typical run and the active power are in the section below once it has run.
+
+## Model near transitions
+
+The agreement bench's eight inputs sit in the middle of their codes, where no error term of the model shows. We added benches/near.sp, six inputs 0.1 to 0.2 LSB beside the transitions at both ends of the range (0|1 and 1022|1023) and at the major carry (511|512), each after a step of half the range or more. The agreement bench converts it beside the codes deck and prints near_diff_lsb, which the project row near_agreement holds at 0 at every corner.
+
+With the model as it was, the fast corner missed: 511.1 LSB above mid-scale converted to 1023 on transistors and to 1022 in the model (/work/scratch/r11/near_fast, compared with the fit of the last sign-off run). Slow agreed. Three things were wrong in the model.
+
+- The leakage term took the off top-plate switch's current from the sample_ron bench at 0.42 V from VCM and drew straight lines to zero at VCM. In the step bench's hold at fast each plate's charge moves by tens of fC within about 40 ns of every large trial step and comes back as the plate returns to VCM, from the voltage-dependent load on the plates. What is lost by the end of the hold is a few fC, and it includes the shunt that the [spice] options put on every capacitor (about 1 GOhm a plate). The term is now one conductance from each plate towards VCM, fitted by least squares to the step bench's hold drift for codes 1015 and 8: 1.03, 1.13 and 2.77 nS at typ, slow and fast. Only the odd part of the plates' leakage reaches a decision, because the two plates always sit equally far either side of VCM.
+- The model integrated the leakage over half a period at the trial and half a period at the kept code. The drivers hold a trial's levels from its falling edge to the next, so the term now takes the trial's plates for the whole period.
+- The model stepped the bit lines by VREF. At fast the off bottom-plate gates leak from the inputs into the held lines (section Driver legs and the input gates' leakage at fast), and the reference's 10 Ohm source drops a little, so the drivers' high level less their low level is 899.47 mV. That shrinks the DAC by 0.06%, which is 0.3 LSB at the ends of the range. The fit now takes this swing from the step bench's bit lines at the end of both holds, weighted by their units: 899.97, 899.98 and 899.47 mV at typ, slow and fast.
+
+With the new leak alone the fast case stays one code low, and with the swing alone the inputs 0.15 LSB below the 1022|1023 transition and 0.2 LSB above the 0|1 transition convert to 1023 and 0 at fast, one code off the other way. With both, the model agrees with the transistors on all six inputs and the eight fixed ones at fast and slow (/work/scratch/r11/agree_fast and agree_slow, `signoff sim signoff/giebel_sar.toml agreement --corner CORNER`, schematic and extracted array).
+
+The tracking term also left out the top-plate switch, which is in series with the gates while tracking. The delay at mid-scale is now (1 kOhm + Ron + Rtop) times the side's array capacitance: 17.2, 73.3 and 11.3 ns at typ, slow and fast (model runs /work/scratch/model/CORNER), where it was 7 ns at slow without the switch. We did not measure the sampled charge's lag on transistors here.
+
+The fit has limits. The step bench's drift is a small number (0.06 LSB at typ, 0.17 LSB at fast), and a copy of the bench with steps of up to 2 ns in place of 0.5 ns read 0.046 instead of 0.057 LSB at slow, so the bench keeps 0.5 ns. The leak and the swing move the end-of-range transitions by similar amounts in opposite directions at fast, so an input closer than 0.1 LSB to such a transition can still convert differently in the model. The kickback of the comparator, which the step bench leaves out with its latch parked, is not in the model.
+
