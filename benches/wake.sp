@@ -15,8 +15,9 @@ vinn vinn 0 {0.45-wake_vdiff/2}
 * long power-down: VCM and the top plates start discharged
 .ic v(xdut.vcm)=0 v(xdut.topp)=0 v(xdut.topn)=0
 
-* steps of up to 5 ns between edges, as in the codes deck
-.tran 2n {wake_stop} 0 5n
+* Steps stay within 2 ns. With up to 5 ns the reset release came 7 ns earlier in one case than in the probe, at
+* slow, and that case missed its phase.
+.tran 2n {wake_stop}
 
 .control
 save pd xdut.rst valid ready xdut.tps dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9

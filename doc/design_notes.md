@@ -153,7 +153,7 @@ The wake bench (giebel/wake.py) first runs a probe release, which measures D and
 | slow | 162.3 ns | 0.523 us | 0.874 us | 0 LSB |
 | fast | 60.4 ns | 0.421 us | 0.772 us | 0 LSB |
 
-All are schematic, with the extracted array and the logic in d_cosim, from the sign-off run build/signoff/giebel_sar on the present circuit with the 19.8 pF VDDL decap below. With the 9.9 pF decap tried first, D was 155.4 ns at slow and 54.4 ns at fast, and the latest delay 0.867 and 0.766 us (build/work/wake2_slow, wake2_fast).
+All are schematic, with the extracted array and the logic in d_cosim, from the sign-off run build/signoff/giebel_sar on the present circuit with the 19.8 pF VDDL decap below. With the 9.9 pF decap tried first, D was 155.4 ns at slow and 54.4 ns at fast, and the latest delay 0.867 and 0.766 us (build/work/wake2_slow, wake2_fast). The wake deck keeps steps of at most 2 ns. With up to 5 ns, as the codes deck now takes, the reset came free 154.8 ns after PD in the latest case for code 1015 at slow against 162.2 ns in the probe, so that case released before its edge and the bench failed it (phases_missed = 1, /work/scratch/wake/slow). The reset release's trip is sensitive to the step size, and the bench's 3 ns margins need the probe and the cases to take the same steps.
 
 ### Inner nodes at the earliest release
 
