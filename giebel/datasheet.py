@@ -384,6 +384,8 @@ def build(reader, draw=True):
                 reader.lack(f"{key} at {corner}: {ours} in {relative(model_log(corner))}, {signed} in the sign-off run")
     agreement = {corner: row_at(values, "agreement", corner, reader) if "agreement" not in absent_benches
                  else Absent("no agreement bench") for corner in names}
+    near = {corner: row_at(values, "near_agreement", corner, reader) if "agreement" not in absent_benches
+            else Absent("no agreement bench") for corner in names}
     array_values = row_values(ARRAY / "spec" / "values.csv", reader)
     array_dnl = {corner: row_at(array_values, "dac_dnl", corner, reader) for corner in names}
     array_samples = {f"{TYPICAL} sample {index}":
@@ -441,7 +443,7 @@ def build(reader, draw=True):
     estimates = area_estimate(reader)
     head(sheet, report, array_report, label, names, wake)
     electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias, power, vddl, model, agreement,
-               array_dnl, array_samples)
+               near, array_dnl, array_samples)
     linearity_section(sheet, rows, model, dnl_worst, plotted)
     spectrum_section(sheet, rows, model, sndr_worst, plotted)
     wake_section(sheet, names, wake, label)
@@ -544,7 +546,7 @@ def head(sheet, report, array_report, label, names, wake):
 
 
 def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias, power, vddl, model, agreement,
-               array_dnl, array_samples):
+               near, array_dnl, array_samples):
     names = list(corners)
     table = []
 
@@ -622,15 +624,17 @@ def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias
     table += mismatch_rows
     spread_row("model against transistors, eight codes", agreement, "LSB", 0, limit(rows, "agreement"),
                f"model and {label}, agreement, sign-off run")
+    spread_row("model against transistors, six inputs 0.1 to 0.2 LSB beside transitions", near, "LSB", 0,
+               limit(rows, "near_agreement"), f"model and {label}, agreement, sign-off run")
 
     sheet.add(
         "## Electrical characteristics",
         "",
         "Minimum and maximum are taken over the corners typ, slow and fast, each named beside its value, and typ "
         "is the typical corner. The slow corner is ss at 1.08 V and -40 C and the fast corner ff at 1.32 V and "
-        "125 C, with the passives at their matching extremes. The standby bench runs at the fast corner and the "
-        "power bench at the typical corner alone, as the specification names them, so the other corners read "
-        "\"not run\". No trim exists, and every error includes the offset. "
+        "125 C, with the passives at their matching extremes. The standby current is judged at the fast corner and "
+        "the active power at the typical corner alone, as the specification names them, so their other corners "
+        "read \"not run\". No trim exists, and every error includes the offset. "
         + ("The comparator's random offset from device mismatch is given by its mean and sigma over the mismatch "
            "samples of `make offset`, which runs the comparator bench on the schematic with the kit's mismatch on "
            "every MOS device." if mismatch_run else
@@ -807,7 +811,8 @@ def power_section(sheet, cells, block_standby, block_power, standby_total, analo
         "blocks' VDDL current outward, and its own figure is what remains. The block benches fail unless the "
         "blocks add up to the supply total within 1%.",
         "",
-        f"Active power was read at the typical corner over the same two frames as the power bench, with the "
+        f"Active power was read at the typical corner over the same two frames as the power bench, one in each of "
+        f"its two runs, with the "
         f"logic in d_cosim, which draws no current ({power_label}, blocks_power, "
         f"{relative(block_log('power').parent)}). VDDL is counted at VDD, which supplies it through the header. "
         "The logic's share is the power bench's total with the logic on kit cells less the analog total of this "

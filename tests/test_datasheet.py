@@ -169,12 +169,14 @@ def electrical_lines(monkeypatch, table):
                          {key: dict(by_corner) for key in ("error_lsb", "delay_us", "early_delay_us")},
                          {"fast": 1.0}, 1.0, {"total_uw": 1.0}, {key: dict(by_corner) for key in
                                                                   ("vddl_droop_pct", "code_mismatches")},
-                         model, by_corner, by_corner, eight)
+                         model, by_corner, by_corner, by_corner, eight)
     return "\n".join(sheet.lines)
 
 
 def test_electrical_table_with_and_without_the_offset_table(monkeypatch, tmp_path):
     text = electrical_lines(monkeypatch, CASES / "offset_small.csv")
+    assert "| model against transistors, six inputs 0.1 to 0.2 LSB beside transitions |" in text
+    assert "at most 0 |" in text
     assert "| comparator offset from mismatch, mean | 0.00 (slow) | 2.00 | 2.00 (typ) | mV |" in text
     assert "mean and sigma over the mismatch samples of `make offset`" in text
     assert "has no figure of its own" not in text

@@ -219,8 +219,10 @@ One run of the power deck with the logic on kit cells converted 722, 137 and 886
 | VDDL droop, fast | 4.32% | 4.31% |
 | codes, kit cells and d_cosim | 722, 137, 886 | 722, 137, 137, 886 |
 | wall time at slow and fast, with other simulations beside it | 27 minutes | 21 minutes, with about 11 processes on the 8 cores |
+| active power at typ, logic on kit cells / analog part in d_cosim | 17.04 / 12.99 uW | 17.04 / 12.99 uW |
+| VDDL droop, typ | 2.87% | 2.87% |
 
-The two-run figures come from `signoff sim signoff/giebel_sar.toml power --corner CORNER --out /work/scratch/power/CORNER` (schematic, extracted array). The typical run and the active power are in the section below once it has run.
+The two-run figures come from `signoff sim signoff/giebel_sar.toml power --corner CORNER --out /work/scratch/power/CORNER` (schematic, extracted array). The typical run took 17.5 minutes with two to four other simulations beside it.
 
 ## Model near transitions
 
