@@ -61,7 +61,7 @@ The worst corner for SNDR is fast, at 59.87 dB, which meets the 56 dB row and th
 
 At fast the nominal DNL is 0.14 LSB against 0.10 at typ. The hold leakage is largest at ff and 125 C, and over the bit cycles it moves the decisions that come late in the hold. The leakage fitted at typ and slow is almost all the shunt of about 1 GOhm a plate that the [spice] options add, which a chip does not have; it costs less than 0.02 dB there.
 
-`make linearity` sweeps 500 further draws at each corner (seed 7003) and writes doc/linearity.csv, one row a draw with the worst DNL and INL and the code where each lies. On this tree no draw fails: the worst DNL is 0.384, 0.389 and 0.451 LSB and the worst INL 0.264, 0.260 and 0.322 LSB at typ, slow and fast.
+`make linearity` sweeps 500 further draws at each corner (seed 7003) and writes doc/linearity.csv, one row a draw with the worst DNL and INL and the code where each lies. On this tree (run of make linearity with the leakage, swing and tracking terms above) no draw fails: the worst DNL is 0.379, 0.379 and 0.439 LSB and the worst INL 0.288, 0.284 and 0.339 LSB at typ, slow and fast.
 
 The agreement bench also converts benches/near.sp, six inputs 0.1 to 0.2 LSB beside the transitions at both ends of the range and at the major carry, each after a step of half the range or more, and prints near_diff_lsb for them. It read max_diff_lsb = 0 and near_diff_lsb = 0 at slow and fast (/work/scratch/r11/agree_slow and agree_fast). doc/design_notes.md, section Model near transitions, gives how the leakage, swing and tracking terms were found wanting there.
 
