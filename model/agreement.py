@@ -2,7 +2,6 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -46,14 +45,13 @@ def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "0.9"))
+    # One simulation at a time: signoff counts a bench as one worker, and the power bench's long runs, which
+    # come after this bench's in the queue, share the cores with it.
     try:
-        with ThreadPoolExecutor(max_workers=3) as pool:
-            transistors = {deck: pool.submit(transistor_conversions, deck, vdd) for deck in TEMPLATES}
-            fitted = pool.submit(lambda: corner_fit(directory / "model"))
-            fit = fitted.result()
-            converter = Converter(fit.parameters)
-            triples = compare(transistors["codes"].result(), converter, vref)
-            near = compare(transistors["near"].result(), converter, vref, NEAR_CODES)
+        transistors = {deck: transistor_conversions(deck, vdd) for deck in TEMPLATES}
+        converter = Converter(corner_fit(directory / "model", workers=1).parameters)
+        triples = compare(transistors["codes"], converter, vref)
+        near = compare(transistors["near"], converter, vref, NEAR_CODES)
     except (FitError, measure.MeasurementError, KeyError, ValueError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1

@@ -12,9 +12,9 @@ from model.converter import Converter
 from model.fit import FitError, fit, kit_mismatch
 
 
-def corner_fit(directory):
+def corner_fit(directory, workers=2):
     return fit(directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-               float(os.environ["SIGNOFF_TEMP"]), float(os.environ.get("SIGNOFF_VREF", "0.9")))
+               float(os.environ["SIGNOFF_TEMP"]), float(os.environ.get("SIGNOFF_VREF", "0.9")), workers)
 
 
 def main():

@@ -145,6 +145,7 @@ Other targets:
 | `make crossings` | the crossings above, recorded in build/crossings |
 | `make model` | fits the converter model from the block benches at every corner and prints its figures (build/model) |
 | `make linearity` | sweeps 500 capacitor draws a corner through the fitted model into doc/linearity.csv, failures included |
+| `make offset` | runs the comparator bench over 40 mismatch samples at every corner (schematic) into doc/comparator_offset.csv, failures included |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last sign-off runs (made first where missing), the model and the block split of the power |
 | `make rtl-bench` | the logic's Verilator bench and Icarus reset test (build/rtl) |
 | `make flow` | the logic through the stock OpenROAD flow with the project's timing at both corners (build/flow) |

@@ -224,6 +224,12 @@ One run of the power deck with the logic on kit cells converted 722, 137 and 886
 
 The two-run figures come from `signoff sim signoff/giebel_sar.toml power --corner CORNER --out /work/scratch/power/CORNER` (schematic, extracted array). The typical run took 17.5 minutes with two to four other simulations beside it.
 
+In the first CI run with the split bench (52.2 minutes, 353 CPU minutes), the power bench's slow and fast runs started 19.6 and 21.9 minutes into the sign-off and took 27.6 and 26.0 minutes, with the load on the 8 cores at 12 to 19. The agreement bench then ran its two decks and its fit side by side, four processes that signoff counts as one worker. It now runs them one after another. The same CI run failed one codes mismatch sample (failures below).
+
+### Failures met on the way
+
+- With steps of up to 5 ns in the codes deck, mismatch sample 3 at typ stopped with 'timestep too small' at 0.294 us, where the reset release's Schmitt trigger switches; the nominal runs at every corner had passed. The codes and near decks now put a breakpoint at least every 0.9 ns over the release window, from 0.22 to 0.42 us. The first try, a breakpoint every 0.1 ns as in the power deck, added 8700 time points to a run and took back most of what the longer steps saved.
+
 ## Model near transitions
 
 The agreement bench's eight inputs sit in the middle of their codes, where no error term of the model shows. We added benches/near.sp, six inputs 0.1 to 0.2 LSB beside the transitions at both ends of the range (0|1 and 1022|1023) and at the major carry (511|512), each after a step of half the range or more. The agreement bench converts it beside the codes deck and prints near_diff_lsb, which the project row near_agreement holds at 0 at every corner.
