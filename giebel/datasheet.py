@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from giebel import ammeter, offset, plots, power
+from giebel import ammeter, offset, plots
+from giebel.power import RUNS as POWER_RUNS
 from giebel.cases import ROOT
 from giebel.measure import MeasurementError
 from model import evaluate, measures
@@ -408,7 +409,7 @@ def build(reader, draw=True):
         if present(ours, signed) and abs(ours - signed) > 0.01 * abs(signed):
             reader.lack(f"blocks_{name} reads {ours} {unit} against {signed} {unit} in the sign-off run")
     converted = [(reader.figure(power_logs[TYPICAL], f"code_{index}"), reader.figure(block_log("power"), f"code_{index}"))
-                 for index in range(2 * len(power.RUNS))]
+                 for index in range(2 * len(POWER_RUNS))]
     if any(present(ours, theirs) and ours != theirs for ours, theirs in converted):
         reader.lack(f"blocks_power converted other codes than the power bench: {converted}")
     standby_label = netlist_label(BLOCKS / "standby_fast", reader)
