@@ -289,4 +289,20 @@ R12 from the same review.
        run; agreement runs at slow and fast with the new model read 0 on
        all fourteen inputs (/work/scratch/r11/agree_slow, agree_fast);
        doc/design_notes.md, section Model near transitions.
+   * - R12
+     - The comparator's random offset had no figure. The comparator bench
+       read only its systematic offset on a 0.1 mV ramp over +-3 mV, which
+       a mismatch sample could leave, and the offset from mismatch showed
+       only inside the codes bench's mismatch run.
+     - minor
+     - The comparator bench finds its offset with a binary search of ten
+       decisions over +-12.8 mV to a 0.025 mV bracket, and prints no
+       offset when the threshold lies outside. `make offset` runs it over
+       40 fixed-seed mismatch samples at each corner into
+       doc/comparator_offset.csv, failures included, and the datasheet
+       prints the mean and sigma with the sample count. The preamp is not
+       drawn yet, so this is not a row.
+     - `make offset` (schematic): mean -0.35, -0.33 and -0.37 mV, sigma
+       0.89, 0.87 and 0.90 mV at typ, slow and fast, no sample failed;
+       doc/comparator_notes.md, section Offset from mismatch.
 

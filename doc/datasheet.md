@@ -56,7 +56,7 @@ When PD falls, VDDL returns, and a VDD-powered inverter releases the logic's res
 
 ## Electrical characteristics
 
-Minimum and maximum are taken over the corners typ, slow and fast, each named beside its value, and typ is the typical corner. The slow corner is ss at 1.08 V and -40 C and the fast corner ff at 1.32 V and 125 C, with the passives at their matching extremes. The standby bench runs at the fast corner and the power bench at the typical corner alone, as the specification names them, so the other corners read "not run". No trim exists, and every error includes the offset. The comparator's random offset from device mismatch has no figure of its own: it is in the codes bench's mismatch samples, which draw the kit's mismatch for every MOS device, resistor and capacitor, and not in the model, whose offset is the schematic's.
+Minimum and maximum are taken over the corners typ, slow and fast, each named beside its value, and typ is the typical corner. The slow corner is ss at 1.08 V and -40 C and the fast corner ff at 1.32 V and 125 C, with the passives at their matching extremes. The standby current is judged at the fast corner and the active power at the typical corner alone, as the specification names them, so their other corners read "not run". No trim exists, and every error includes the offset. The comparator's random offset from device mismatch is given by its mean and sigma over the mismatch samples of `make offset`, which runs the comparator bench on the schematic with the kit's mismatch on every MOS device. That offset also acts in the codes bench's mismatch samples, which draw the kit's mismatch for every MOS device, resistor and capacitor, but not in the model, whose offset is the schematic's.
 
 The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The SNDR rests on it and is therefore an estimate too.
 
@@ -77,17 +77,20 @@ The comparator noise is an estimate from .noise, because ngspice has no periodic
 | power-down current, VDD and VREF | not run | not run | 154.0 (fast) | nA | at most 500 (stretch at most 100) | extracted array, logic on kit cells, standby, sign-off run |
 | IBIAS pin current in power-down | not run | not run | 7.1 (fast) | nA | none | extracted array, logic on kit cells, standby, sign-off run |
 | active power at 200 kS/s, VDD and VREF | not run | 17.04 | not run | uW | at most 100 | extracted array, logic on kit cells, power, sign-off run |
-| VDDL droop below VDD while converting | 2.57 (slow) | 2.87 | 4.32 (fast) | % | at most 5 | extracted array, logic on kit cells, power, sign-off run |
+| VDDL droop below VDD while converting | 2.57 (slow) | 2.87 | 4.31 (fast) | % | at most 5 | extracted array, logic on kit cells, power, sign-off run |
 | codes of the logic on kit cells against d_cosim, differing | 0 | 0 | 0 | codes | at most 0 | extracted array, logic on kit cells, power, sign-off run |
 | DNL of the array's simulated bit weights | 0.083 (slow) | 0.091 | 0.099 (fast) | LSB | at most 0.75 | extracted, dac, sign-off run of the array |
 | the same, 8 mismatch samples at typ | 0.095 (typ sample 5) | n/a | 0.254 (typ sample 2) | LSB | at most 0.75 | extracted, dac, sign-off run of the array |
-| DNL, worst over the nominal array and its draws | 0.237 (slow) | 0.244 | 0.302 (fast) | LSB | at most 0.75 | model, extracted array, model runs |
-| INL, the same | 0.218 (slow) | 0.221 | 0.224 (fast) | LSB | at most 1 | model, extracted array, model runs |
-| SNDR, -1 dBFS near Nyquist, worst draw (estimate) | 59.95 (fast) | 60.23 | 60.23 (typ) | dB | at least 56 (stretch at least 59) | model with comparator noise from .noise, model runs |
+| DNL, worst over the nominal array and its draws | 0.253 (slow) | 0.259 | 0.296 (fast) | LSB | at most 0.75 | model, extracted array, model runs |
+| INL, the same | 0.207 (slow) | 0.212 | 0.246 (fast) | LSB | at most 1 | model, extracted array, model runs |
+| SNDR, -1 dBFS near Nyquist, worst draw (estimate) | 59.87 (fast) | 60.16 | 60.16 (typ) | dB | at least 56 (stretch at least 59) | model with comparator noise from .noise, model runs |
 | comparator noise, input referred (estimate) | 132.8 (slow) | 158.5 | 192.0 (fast) | uV rms | none | schematic, .noise in the model runs |
 | the same, in LSB at the plates (estimate) | 0.079 (slow) | 0.095 | 0.117 (fast) | LSB rms | none | schematic noise, model attenuation, model runs |
-| comparator offset, systematic, to the ramp's 0.1 mV step | 0.05 | 0.05 | 0.05 | mV | none | schematic, comparator ramp in the model runs; the middle of the step where the decision turned |
+| comparator offset, systematic | -0.012 (fast) | 0.012 | 0.012 (typ) | mV | none | schematic, comparator bench's binary search to 0.025 mV in the model runs |
+| comparator offset from mismatch, mean | -0.37 (fast) | -0.35 | -0.33 (slow) | mV | none | schematic, `make offset`, 40 samples a corner with fixed seeds, doc/comparator_offset.csv |
+| the same, sigma | 0.87 (slow) | 0.89 | 0.89 (fast) | mV | none | schematic, `make offset`, 40 samples a corner with fixed seeds, doc/comparator_offset.csv |
 | model against transistors, eight codes | 0 | 0 | 0 | LSB | at most 1 | model and extracted array, agreement, sign-off run |
+| model against transistors, six inputs 0.1 to 0.2 LSB beside transitions | 0 | 0 | 0 | LSB | at most 0 | model and extracted array, agreement, sign-off run |
 
 ## Linearity
 
@@ -95,9 +98,9 @@ DNL and INL are taken from the model's code edges against the line through the f
 
 | corner | DNL nominal | DNL worst | INL nominal | INL worst |
 |---|---|---|---|---|
-| typ | 0.091 | 0.244 | 0.085 | 0.221 |
-| slow | 0.083 | 0.237 | 0.078 | 0.218 |
-| fast | 0.150 | 0.302 | 0.138 | 0.224 |
+| typ | 0.106 | 0.259 | 0.104 | 0.212 |
+| slow | 0.099 | 0.253 | 0.098 | 0.207 |
+| fast | 0.144 | 0.296 | 0.154 | 0.246 |
 
 The plot shows the fast corner, which has the largest DNL. The line is the nominal extracted array, and the grey band spans the draws at each code (model, extracted array, build/model/fast/spec/model/fast/parameters.json).
 
@@ -107,13 +110,13 @@ The plot shows the fast corner, which has the largest DNL. The line is the nomin
 
 | corner | draws | DNL median | DNL worst | over 0.75 LSB | INL median | INL worst | over 1 LSB |
 |---|---|---|---|---|---|---|---|
-| typ | 500 | 0.145 | 0.384 | 0 | 0.127 | 0.264 | 0 |
-| slow | 500 | 0.140 | 0.389 | 0 | 0.123 | 0.260 | 0 |
-| fast | 500 | 0.201 | 0.451 | 0 | 0.162 | 0.322 | 0 |
+| typ | 500 | 0.155 | 0.379 | 0 | 0.137 | 0.288 | 0 |
+| slow | 500 | 0.150 | 0.379 | 0 | 0.133 | 0.284 | 0 |
+| fast | 500 | 0.191 | 0.439 | 0 | 0.178 | 0.339 | 0 |
 
 ## Spectrum
 
-The model converts a coherent -1 dBFS tone in bin 2007 of 4096 samples, near Nyquist, with every error term on and a fixed noise seed. The worst corner is fast, where the model bench (build/model/fast) reports 59.95 dB as the worst over the nominal array and its draws, and 60.22 dB for the nominal array that is plotted. These are estimates, because the comparator noise is an estimate from .noise.
+The model converts a coherent -1 dBFS tone in bin 2007 of 4096 samples, near Nyquist, with every error term on and a fixed noise seed. The worst corner is fast, where the model bench (build/model/fast) reports 59.87 dB as the worst over the nominal array and its draws, and 60.14 dB for the nominal array that is plotted. These are estimates, because the comparator noise is an estimate from .noise.
 
 ![Spectrum](datasheet_spectrum.png)
 
@@ -122,11 +125,11 @@ Each term below was run alone on the nominal extracted array in the same model r
 | term | SNDR alone (dB) | noise added (LSB2) |
 |---|---|---|
 | array | 60.93 | 0.0840 |
-| tracking | 60.90 | 0.0006 |
+| tracking | 60.93 | 0.0000 |
 | memory | 60.93 | 0.0000 |
-| leakage | 60.89 | 0.0008 |
+| leakage | 60.86 | 0.0013 |
 | ktc | 60.90 | 0.0006 |
-| comparator noise | 60.25 | 0.0142 |
+| comparator noise | 60.25 | 0.0143 |
 
 The comparator noise term costs most at the fast corner.
 
@@ -144,7 +147,7 @@ The wake bench powers the macro down with VCM and the top plates discharged, che
 
 The block figures come from a copy of the macro's netlist in which each block's VDD, VREF and VDDL pins pass through their own 0 V source (written by giebel/ammeter.py). A block's figure is the sum over its pins, positive into the block. sar_io drives VDDL through its header, so its VDDL pin carries the other blocks' VDDL current outward, and its own figure is what remains. The block benches fail unless the blocks add up to the supply total within 1%.
 
-Active power was read at the typical corner over the same two frames as the power bench, with the logic in d_cosim, which draws no current (extracted array, blocks_power, build/datasheet/power_typ/spec/blocks_power/typ). VDDL is counted at VDD, which supplies it through the header. The logic's share is the power bench's total with the logic on kit cells less the analog total of this run. The two totals come from separate simulations, and both convert the same codes.
+Active power was read at the typical corner over the same two frames as the power bench, one in each of its two runs, with the logic in d_cosim, which draws no current (extracted array, blocks_power, build/datasheet/power_typ/spec/blocks_power/typ). VDDL is counted at VDD, which supplies it through the header. The logic's share is the power bench's total with the logic on kit cells less the analog total of this run. The two totals come from separate simulations, and both convert the same codes.
 
 | block | uW at typ |
 |---|---|
