@@ -224,7 +224,7 @@ One run of the power deck with the logic on kit cells converted 722, 137 and 886
 
 The two-run figures come from `signoff sim signoff/giebel_sar.toml power --corner CORNER --out /work/scratch/power/CORNER` (schematic, extracted array). The typical run took 17.5 minutes with two to four other simulations beside it.
 
-In the first CI run with the split bench (52.2 minutes, 353 CPU minutes), the power bench's slow and fast runs started 19.6 and 21.9 minutes into the sign-off and took 27.6 and 26.0 minutes, with the load on the 8 cores at 12 to 19. The agreement bench then ran its two decks and its fit side by side, four processes that signoff counts as one worker. It now runs them one after another. The same CI run failed one codes mismatch sample (failures below).
+In the first CI run with the split bench (52.2 minutes, 353 CPU minutes), the power bench's slow and fast runs started 19.6 and 21.9 minutes into the sign-off and took 27.6 and 26.0 minutes, with the load on the 8 cores at 12 to 19. The agreement bench then ran its two decks and its fit side by side, four processes that signoff counts as one worker. It now runs them one after another. The same CI run failed one codes mismatch sample (failures below). In the CI run of commit e2d0509, with both changes, the power bench's slow and fast runs started 20.1 and 20.5 minutes into the sign-off and took 19.5 and 18.6 minutes, and the whole run took 43.5 minutes and 307 CPU minutes.
 
 ### Failures met on the way
 
