@@ -82,6 +82,8 @@ The bench first finds the threshold by a binary search over +-12.8 mV. The input
 - A DC run of the preamplifier alone had given 0.99 mV over 40 samples (scratch deck, not kept). The whole comparator reads 0.89 mV, inside the architecture's sigma budget of 1.2 mV.
 - The offset is the largest single error in the codes bench, which allows 3 LSB with the offset included. Three sigma take 1.56 LSB of it, and with the mean added the worst corner reaches 1.79 LSB, slightly above the 1.7 LSB that the architecture's error budget gives the comparator and the top-plate switches together. The top-plate switches are not in this bench.
 
+benches/comparator.sp reads the preamplifier's tail node by name (`xpre.tail`) for tail_vds_mv. Once sar_preamp is drawn, its layout must label tail.
+
 ## Recovery and gain
 
 The preamplifier output settles with a time constant of about 18 ns at ff, 125 C, and most of the 178 ns between a DAC step and the next decision is needed after a full-scale trial. At the fast corner the output reached 0.67 mV at the decision that follows a -0.84 V trial, against 0.77 mV for the same input during the slow input ramp that the bench used then. The testbench input settles in 5.5 ns, faster than the DAC, so the margin in the converter is smaller.
