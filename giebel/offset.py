@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from giebel.cases import ERROR, ROOT
-from model.fit import read_figures
+from model.fit import MEASURE_FAILED, read_figures
 
 TABLE = ROOT / "doc" / "comparator_offset.csv"
 BENCH = "comparator"
@@ -22,7 +22,6 @@ HEADER = [
     "# comp turns high, from a binary search to 0.025 mV over +-12.8 mV. A failed sample has no offset.",
 ]
 SEED = re.compile(r"^\s*\.option\b.*\bseed\s*=\s*(\d+)", re.I | re.M)
-MEASURE_FAILED = re.compile(r"^.*\bfailed!", re.M)
 OUTSIDE = "no comparator threshold within the search span"
 
 

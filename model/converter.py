@@ -20,6 +20,7 @@ BITS = 10
 CODES = 2 ** BITS
 SIDES = ("p", "n")
 LINES = [str(bit) for bit in reversed(range(BITS))] + ["t"]
+LINE_UNITS = {line: (2 ** int(line) if line != "t" else 1) for line in LINES}  # units a side, termination last
 BOLTZMANN = 1.380649e-23
 PERIOD = 1 / 2.8e6
 
@@ -68,7 +69,7 @@ class Parameters:
 
 def ideal_coupling(unit=5.148e-15, weights=None):
     """B of an ideal array: 2^bit units on each bit line, one termination unit, nothing else."""
-    weights = weights or {line: (2 ** int(line) if line != "t" else 1) for line in LINES}
+    weights = weights or LINE_UNITS
     coupling = np.zeros((2, len(NETS)))
     for row, side in enumerate(SIDES):
         for line in LINES:

@@ -11,7 +11,7 @@ import numpy as np
 from giebel.cases import ROOT, expand_text, run_ngspice
 from giebel.measure import MeasurementError
 from giebel.write_cdac import ports as array_ports
-from model.converter import LINES, NETS, PERIOD, SIDES, Converter, Parameters
+from model.converter import LINE_UNITS, LINES, NETS, PERIOD, SIDES, Converter, Parameters
 
 DECKS = {
     "unit_cap": ROOT / "benches" / "unit_cap.sp",
@@ -232,7 +232,7 @@ def line_swing(table, vcm, period):
     steps are this swing and not VREF.
     """
     time, columns = table[0], dict(zip(HOLD_NETS, table[1:]))
-    weights = np.array([2 ** int(line) if line != "t" else 1 for side in SIDES for line in LINES], float)
+    weights = np.array([LINE_UNITS[line] for side in SIDES for line in LINES], float)
     swings = []
     for moment in LAST_TRIALS:
         levels = np.array([np.interp(moment * period - 5e-9, time, columns[net]) for net in HOLD_NETS[2:]])

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.converter import BITS, CODES, LINES, Converter, Parameters, ideal_coupling
+from model.converter import BITS, CODES, LINE_UNITS, Converter, Parameters, ideal_coupling
 
 # fixed seeds
 MISMATCH_SEED = 4101      # unit capacitor draws of the bench's array
@@ -29,7 +29,7 @@ class VectorError(Exception):
 
 
 def unit_counts():
-    return {line: (2 ** int(line) if line != "t" else 1) for line in LINES}
+    return dict(LINE_UNITS)
 
 
 def mismatch_converter(seed=MISMATCH_SEED):
