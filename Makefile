@@ -17,14 +17,14 @@ setup:
 	bash .ci/setup
 
 # CONVERTER ON TRANSISTORS
-typ: cosim dac-layout
+typ: cosim layouts
 	$(SIGNOFF) sim $(CONFIG) codes --corner typ --samples 0
 
-corners: cosim dac-layout
+corners: cosim layouts
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) codes --corner $$corner --samples 0 || exit 1; done
 	$(SIGNOFF) sim $(CONFIG) codes --corner typ --samples 8
 
-wake: cosim dac-layout
+wake: cosim layouts
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) wake --corner $$corner --samples 0 || exit 1; done
 
 # CROSSINGS OUTSIDE THE LOCKED CORNERS
@@ -34,7 +34,7 @@ CROSSINGS := fast_low slow_bcs fast_wcs
 CROSSINGS_DIR := build/crossings
 JOBS ?= 8
 
-crossings: cosim dac-layout
+crossings: cosim layouts
 	mkdir -p $(CROSSINGS_DIR)
 	for corner in $(CROSSINGS); do \
 	    $(SIGNOFF) sim crossings/giebel_sar.toml sample_ron step comparator io_wake --corner $$corner -j $(JOBS) \
@@ -50,7 +50,7 @@ MODEL_DIR := build/model
 MODEL_PARAMETERS := $(foreach corner,$(CORNERS),$(corner)=$(MODEL_DIR)/$(corner)/spec/model/$(corner)/parameters.json)
 LINEARITY_DRAWS ?= 500
 
-model: dac-layout
+model: layouts
 	for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $(MODEL_DIR)/$$corner || exit 1; \
 	done
@@ -90,7 +90,7 @@ cdac-check:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim logic dac-layout
+signoff: cosim logic layouts
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || exit 1; \

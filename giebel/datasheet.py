@@ -20,11 +20,14 @@ from model.fit import read_figures
 
 SIGNOFF = ROOT / "build" / "signoff" / "giebel_sar"
 ARRAY = ROOT / "build" / "signoff" / "sar_cdac"
+PREAMP = ROOT / "build" / "signoff" / "sar_preamp"
+LATCH = ROOT / "build" / "signoff" / "sar_latch"
 MODEL = ROOT / "build" / "model"
 BLOCKS = ROOT / "build" / "datasheet"
 LIMITS = ROOT / "signoff" / "giebel_sar.limits.toml"
 PROJECT = ROOT / "signoff" / "giebel_sar.toml"
 ARRAY_LIMITS = ROOT / "signoff" / "sar_cdac.limits.toml"
+BLOCK_CONFIGS = (ROOT / "signoff" / "sar_preamp.toml", ROOT / "signoff" / "sar_latch.toml")
 LINEARITY = ROOT / "doc" / "linearity.csv"
 OFFSET_TABLE = offset.TABLE
 SHEET = ROOT / "doc" / "datasheet.md"
@@ -41,7 +44,8 @@ ANALOG_FILL = 0.25
 LOGIC_FILL = 0.5
 LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 LOGIC_NETLIST = ROOT / "build" / "logic" / "sar_ctrl.spice"
-ANALOG_BLOCKS = ("sar_sample", "sar_driver", "sar_preamp", "sar_latch", "sar_bias", "sar_io")
+ANALOG_BLOCKS = ("sar_sample", "sar_driver", "sar_bias", "sar_io")
+DRAWN_BLOCKS = {"sar_cdac": ARRAY, "sar_preamp": PREAMP, "sar_latch": LATCH}
 
 
 class Absent:
@@ -147,22 +151,24 @@ def block_log(kind):
 
 
 def netlist_label(root, reader):
-    """extracted array or schematic, by the netlist that signoff simulated for sar_cdac."""
+    """What signoff simulated for the drawn blocks: extracted array and comparator, or schematic."""
     folder = root / "netlists"
-    if (folder / "sar_cdac.spice").is_file():
-        return "extracted array"
-    if (folder / "sar_cdac.schematic.spice").is_file():
+    extracted = [cell for cell in DRAWN_BLOCKS if (folder / f"{cell}.spice").is_file()]
+    if len(extracted) == len(DRAWN_BLOCKS):
+        return "extracted array and comparator"
+    if not extracted and all((folder / f"{cell}.schematic.spice").is_file() for cell in DRAWN_BLOCKS):
         return "schematic"
-    reader.lack(f"{relative(folder)}: no netlist of sar_cdac, so the run can't be labelled")
+    reader.lack(f"{relative(folder)}: extracted {', '.join(extracted) or 'none'} of {', '.join(DRAWN_BLOCKS)}, "
+                "so the run can't be labelled")
     return "unlabelled"
 
 
-def load_limits(path=LIMITS, array_path=ARRAY_LIMITS, project_path=PROJECT):
+def load_limits(path=LIMITS, array_path=ARRAY_LIMITS, project_path=PROJECT, block_paths=BLOCK_CONFIGS):
     """Corners and rows: the specification's locked rows, the array's, and the project's own rows."""
     data = tomllib.loads(Path(path).read_text())
     corners = {corner["name"]: corner for corner in data["corner"]}
     rows = {row["name"]: row for row in data["spec"]}
-    for extra in (array_path, project_path):
+    for extra in (array_path, project_path, *block_paths):
         rows.update({row["name"]: row for row in tomllib.loads(Path(extra).read_text()).get("spec", [])})
     return corners, rows
 
@@ -392,10 +398,11 @@ def build(reader, draw=True):
     array_samples = {f"{TYPICAL} sample {index}":
                      row_at(array_values, "dac_dnl_mismatch", f"{TYPICAL} sample {index}", reader)
                      for index in range(1, MISMATCH_SAMPLES + 1)}
-    area = array_report["figures"].get("sar_cdac.area_um2") if array_report else None
-    if array_report and area is None:
-        reader.lack(f"{relative(array_report_path)}: no figure sar_cdac.area_um2")
-    area = area if area is not None else Absent("array area")
+    areas = {cell: drawn_area(cell, folder, reader) for cell, folder in DRAWN_BLOCKS.items()}
+    preamp_offsets = [reader.figure(PREAMP / "spec" / "preamp" / f"{TYPICAL}_sample_{index}" / "run.log", "offset_mv")
+                      for index in range(1, MISMATCH_SAMPLES + 1)]
+    latch_values = row_values(LATCH / "spec" / "values.csv", reader)
+    resolve = {corner: row_at(latch_values, "latch_resolve", corner, reader) for corner in names}
 
     # BLOCK RUNS
     meters = ammeter.metered(ammeter.SOURCE.read_text())[1]
@@ -444,13 +451,13 @@ def build(reader, draw=True):
     estimates = area_estimate(reader)
     head(sheet, report, array_report, label, names, wake)
     electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias, power, vddl, model, agreement,
-               near, array_dnl, array_samples)
+               near, array_dnl, array_samples, preamp_offsets, resolve)
     linearity_section(sheet, rows, model, dnl_worst, plotted)
     spectrum_section(sheet, rows, model, sndr_worst, plotted)
     wake_section(sheet, names, wake, label)
     power_section(sheet, cells, block_standby, block_power, standby_total, analog_total, standby, power,
                   standby_label, power_label, label)
-    area_section(sheet, area, estimates)
+    area_section(sheet, areas, estimates)
     closing(sheet)
     return sheet
 
@@ -488,6 +495,13 @@ FRAME = [
 ]
 
 
+def block_verdict(folder):
+    path = folder / "report.json"
+    if not path.is_file():
+        return "not run"
+    return f"SIGNOFF {json.loads(path.read_text()).get('verdict', 'unknown')}"
+
+
 def head(sheet, report, array_report, label, names, wake):
     sheet.add(
         "# giebel-sar datasheet",
@@ -498,14 +512,14 @@ def head(sheet, report, array_report, label, names, wake):
         "of a binary-weighted cap_cmim DAC while the top plates sit at VCM, and conventional switching then tries "
         "the ten bits in one frame of 14 clock cycles.",
         "",
-        "Every figure below is labelled by what was simulated. \"Extracted array\" means the whole circuit with the "
-        "drawn DAC array extracted (capacitance only) and the other blocks as schematics. \"Schematic\" means block "
+        "Every figure below is labelled by what was simulated. \"Extracted array and comparator\" means the whole "
+        "circuit with the drawn DAC array, preamplifier and latch extracted (capacitance only) and the other blocks "
+        "as schematics. \"Schematic\" means block "
         "schematics alone, and \"model\" means the Python converter model fitted from block benches at the same "
         "corner. Each figure names its run, and the runs are listed at the end.",
         "",
-        f"The sign-off run of the macro ended SIGNOFF {report.get('verdict', 'unknown')}"
-        + (f", and that of the array SIGNOFF {array_report.get('verdict', 'unknown')}." if array_report
-           else ", and no sign-off run of the array was found."),
+        f"The sign-off run of the macro ended SIGNOFF {report.get('verdict', 'unknown')}, and those of the drawn "
+        "blocks " + ", ".join(f"{cell} {block_verdict(folder)}" for cell, folder in DRAWN_BLOCKS.items()) + ".",
         "",
     )
     if sheet.reader.missing:
@@ -547,7 +561,7 @@ def head(sheet, report, array_report, label, names, wake):
 
 
 def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias, power, vddl, model, agreement,
-               near, array_dnl, array_samples):
+               near, array_dnl, array_samples, preamp_offsets, resolve):
     names = list(corners)
     table = []
 
@@ -621,8 +635,21 @@ def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias
                "schematic noise, model attenuation, model runs")
     spread_row("comparator offset, systematic", model["offset_mv"], "mV", 3, "none",
                "schematic, comparator bench's binary search to 0.025 mV in the model runs")
+    found = [value for value in preamp_offsets if present(value)]
+    if len(found) > 1:
+        preamp = {"mean": float(np.mean(found)), "sigma": float(np.std(found, ddof=1)),
+                  "largest": float(np.max(np.abs(found)))}
+    else:
+        preamp = {key: Absent("preamplifier offsets") for key in ("mean", "sigma", "largest")}
+    basis = f"extracted, preamp, {len(preamp_offsets)} mismatch samples at typ, sign-off run of the preamplifier"
+    spread_row("preamplifier input offset from mismatch, mean", {TYPICAL: preamp["mean"]}, "mV", 2, "none", basis)
+    spread_row("the same, sigma", {TYPICAL: preamp["sigma"]}, "mV", 2, "none", basis)
+    spread_row("the same, largest magnitude", {TYPICAL: preamp["largest"]}, "mV", 2,
+               limit(rows, "preamp_offset"), basis)
     mismatch_rows, mismatch_run = offset_rows(OFFSET_TABLE, names, sheet.reader)
     table += mismatch_rows
+    spread_row("latch resolve time, 0.1 mV input", resolve, "ns", 1, limit(rows, "latch_resolve"),
+               "extracted, latch, sign-off run of the latch")
     spread_row("model against transistors, eight codes", agreement, "LSB", 0, limit(rows, "agreement"),
                f"model and {label}, agreement, sign-off run")
     spread_row("model against transistors, six inputs 0.1 to 0.2 LSB beside transitions", near, "LSB", 0,
@@ -636,9 +663,11 @@ def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias
         "125 C, with the passives at their matching extremes. The standby current is judged at the fast corner and "
         "the active power at the typical corner alone, as the specification names them, so their other corners "
         "read \"not run\". No trim exists, and every error includes the offset. "
-        + ("The comparator's random offset from device mismatch is given by its mean and sigma over the mismatch "
-           "samples of `make offset`, which runs the comparator bench on the schematic with the kit's mismatch on "
-           "every MOS device." if mismatch_run else
+        "The random offset from device mismatch is given by the preamplifier's input offset over the eight "
+        "mismatch samples of its own sign-off row, on the extracted block at typ. "
+        + ("The whole comparator's offset over the mismatch samples of `make offset`, which runs the comparator "
+           "bench on the schematic with the kit's mismatch on every MOS device, follows it and adds the latch's "
+           "share." if mismatch_run else
            f"The comparator's random offset from device mismatch has no figure here, because `make offset` was "
            f"not run ({relative(OFFSET_TABLE)} is missing).")
         + " That offset also acts in the codes bench's mismatch samples, which draw the kit's mismatch for every "
@@ -849,10 +878,22 @@ def power_section(sheet, cells, block_standby, block_power, standby_total, analo
     sheet.table(["block", "nA at fast"], rows)
 
 
-def area_section(sheet, area, estimates):
-    rows = [["sar_cdac, both arrays", number(area, 0), "n/a", "n/a", "extracted, LVS of the drawn array, "
-             "sign-off run of the array"]]
-    total = area
+def drawn_area(cell, folder, reader):
+    """CELL.area_um2 that LVS reported in the block's own sign-off run."""
+    path = folder / "report.json"
+    if not path.is_file():
+        return reader.lack(f"{relative(path)}: no sign-off run of {cell}")
+    area = json.loads(path.read_text())["figures"].get(f"{cell}.area_um2")
+    return area if area is not None else reader.lack(f"{relative(path)}: no figure {cell}.area_um2")
+
+
+DRAWN_NAMES = {"sar_cdac": "sar_cdac, both arrays", "sar_preamp": "sar_preamp", "sar_latch": "sar_latch"}
+
+
+def area_section(sheet, areas, estimates):
+    rows = [[DRAWN_NAMES[cell], number(area, 0), "n/a", "n/a", f"drawn, LVS, sign-off run of {cell}"]
+            for cell, area in areas.items()]
+    total = sum(areas.values()) if present(*areas.values()) else Absent("drawn area")
     for cell, (devices, plates, block) in estimates.items():
         basis = (f"estimate, kit cell areas at {LOGIC_FILL:.0%} utilisation" if cell == "sar_ctrl" else
                  f"estimate, devices at {ANALOG_FILL:.0%} fill, plus the MIM plates")
@@ -862,16 +903,18 @@ def area_section(sheet, area, estimates):
     sheet.add(
         "## Area",
         "",
-        "Only the DAC array is drawn, and its area is the figure sar_cdac.area_um2 that LVS reported. The other "
-        "blocks are estimated from their schematics. The gate and junction areas of every MOS and the bodies of "
-        f"the resistors are taken to fill {ANALOG_FILL:.0%} of the block, and the MIM plates are added at their "
-        f"own area. The logic is estimated from the kit's cell sizes in the synthesised netlist, placed at "
-        f"{LOGIC_FILL:.0%} utilisation. The wiring between blocks and the macro's outline are not included, so the "
-        "total is an estimate and not a drawn figure.",
+        "The DAC array, the preamplifier and the latch are drawn, and their areas are the figures CELL.area_um2 "
+        "that LVS reported. The other blocks are estimated from their schematics. The gate and junction areas of "
+        f"every MOS and the bodies of the resistors are taken to fill {ANALOG_FILL:.0%} of the block, and the MIM "
+        f"plates are added at their own area. The logic is estimated from the kit's cell sizes in the synthesised "
+        f"netlist, placed at {LOGIC_FILL:.0%} utilisation. The wiring between blocks and the macro's outline are "
+        "not included, so the total is an estimate and not a drawn figure.",
         "",
     )
     sheet.table(["block", "area (um2)", "devices or cells (um2)", "MIM (um2)", "basis"], rows)
-    sheet.add("## Layout", "", "The drawn DAC array, from `make dac-png`:", "", "![DAC array](sar_cdac.png)", "")
+    sheet.add("## Layout", "", "The drawn DAC array, from `make dac-png`:", "", "![DAC array](sar_cdac.png)", "",
+              "The preamplifier and the latch, from `make comparator-png`:", "",
+              "![sar_preamp](sar_preamp.png)", "", "![sar_latch](sar_latch.png)", "")
 
 
 def benches_run(root):
@@ -894,6 +937,9 @@ def closing(sheet):
         ["sign-off run", relative(SIGNOFF), "signoff run signoff/giebel_sar.toml, with the benches "
                                             + ", ".join(benches_run(SIGNOFF))],
         ["sign-off run of the array", relative(ARRAY), "signoff run signoff/sar_cdac.toml: DRC, LVS, extraction"],
+        ["sign-off run of the preamplifier", relative(PREAMP),
+         "signoff run signoff/sar_preamp.toml: DRC, LVS, extraction, preamp"],
+        ["sign-off run of the latch", relative(LATCH), "signoff run signoff/sar_latch.toml: DRC, LVS, extraction, latch"],
         ["model runs", f"{relative(MODEL)}/CORNER", "make model: the model bench at each corner, parameters.json"],
         ["block runs", f"{relative(BLOCKS)}/standby_fast, {relative(BLOCKS)}/power_typ",
          "signoff sim of blocks_standby and blocks_power"],
@@ -902,7 +948,7 @@ def closing(sheet):
 
 def render(sheet):
     text = "\n".join(sheet.lines).rstrip() + "\n"
-    origin = ", ".join(str(relative(path)) for path in (SIGNOFF, ARRAY, MODEL, BLOCKS))
+    origin = ", ".join(str(relative(path)) for path in (SIGNOFF, ARRAY, PREAMP, LATCH, MODEL, BLOCKS))
     return f"<!-- Generated by giebel/datasheet.py (make datasheet) from {origin}; do not edit. -->\n" + text
 
 

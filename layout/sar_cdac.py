@@ -1,8 +1,5 @@
 import argparse
-import json
 import math
-import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,12 +8,12 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "layout")]
 
+import kit  # noqa: E402
 import measure_rules  # noqa: E402
 from giebel import placement, write_cdac  # noqa: E402
 
 TOP = "sar_cdac"
 OUTPUT = ROOT / "build" / "layout" / "sar_cdac.gds"
-LVS_LAYERS = Path("ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs")
 GRID = 0.005
 MARGIN = 0.3  # frame metals stop short of the block's edge
 LABELS = [*reversed(range(placement.BITS)), placement.TERMINATION]
@@ -26,36 +23,6 @@ TEXTS = ["metal4", "metal5", "topmetal2"]
 NEEDED = ["Mim_c", "Mim_d", "TV1_a", "TV1_b", "TV1_d", "TM1_b", "TV2_a", "TV2_c", "TV2_d", "TM2_a", "Mn_a",
           "Mn_b", "Mn_d", "Mn_e", "Vn_a", "Vn_b", "Vn_b1", "Vn_c1", "V1_a", "V1_b", "M1_c1", "Cnt_a", "Cnt_b",
           "Cnt_c", "pSD_a", "pSD_c1"]
-
-
-# KIT FILES
-
-def rule_table(folder):
-    """Every numeric rule of the kit's table. measure_rules.rule_values keeps only the rules that it measures."""
-    path = folder / "sg13g2_tech_default.json"
-    try:
-        table = json.loads(path.read_text())["drc_rules"]
-    except (OSError, ValueError, KeyError) as error:
-        raise measure_rules.RuleError(f"{path}: no rule table ({error})") from None
-    missing = [key for key in NEEDED if key not in table]
-    if missing:
-        raise measure_rules.RuleError(f"{path}: rules missing: {', '.join(missing)}")
-    return {key: float(table[key]) for key in NEEDED}
-
-
-def text_layers():
-    """The label layer of each metal, as the kit's LVS deck reads it."""
-    path = Path(os.environ.get("PDK_ROOT", "")) / LVS_LAYERS
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise measure_rules.RuleError(f"{path}: {error}") from None
-    found = {match[1]: (int(match[2]), int(match[3]))
-             for match in re.finditer(r"(?m)^\s*(\w+)_text\s*=\s*labels\((\d+),\s*(\d+)\)", text)}
-    missing = [name for name in TEXTS if name not in found]
-    if missing:
-        raise measure_rules.RuleError(f"{path}: label layers missing: {', '.join(missing)}")
-    return found
 
 
 def up(value):
@@ -305,13 +272,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         folder = measure_rules.deck_folder()
-        rule = rule_table(folder)
+        rule = kit.rule_table(folder, NEEDED)
         layers = measure_rules.layer_numbers(folder / "layers_def.drc")
         missing = [name for name in DRAWN if name + "_drw" not in layers]
         if missing:
             raise measure_rules.RuleError(f"layers missing: {', '.join(missing)}")
         plan = Plan(rule, placement.array_map())
-        sheet = draw(plan, Sheet(layers, text_layers()))
+        sheet = draw(plan, Sheet(layers, kit.text_layers(TEXTS)))
     except measure_rules.RuleError as error:
         print(f"sar_cdac: {error}", file=sys.stderr)
         return 1

@@ -19,13 +19,13 @@ STYLE = {
 }
 
 
-def render(gds, png, width, height):
+def render(gds, png, width, height, style=STYLE):
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.clear_layers()
-    for (layer, datatype), (fill, frame, solid) in STYLE.items():
+    for (layer, datatype), (fill, frame, solid) in style.items():
         node = lay.LayerPropertiesNode()
         node.source = f"{layer}/{datatype}@1"
         node.fill_color, node.frame_color = fill, frame
@@ -36,10 +36,10 @@ def render(gds, png, width, height):
     view.save_image(str(png), width, height)
 
 
-def with_note(png):
+def with_note(png, note=NOTE):
     """Add a tEXt chunk before IEND that says how the picture was made."""
     data = Path(png).read_bytes()
-    text = b"Comment\0" + NOTE.encode()
+    text = b"Comment\0" + note.encode()
     chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
     end = data.rindex(b"IEND") - 4
     Path(png).write_bytes(data[:end] + chunk + data[end:])

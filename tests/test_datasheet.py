@@ -169,7 +169,7 @@ def electrical_lines(monkeypatch, table):
                          {key: dict(by_corner) for key in ("error_lsb", "delay_us", "early_delay_us")},
                          {"fast": 1.0}, 1.0, {"total_uw": 1.0}, {key: dict(by_corner) for key in
                                                                   ("vddl_droop_pct", "code_mismatches")},
-                         model, by_corner, by_corner, by_corner, eight)
+                         model, by_corner, by_corner, by_corner, eight, [0.5, -0.5] * 4, by_corner)
     return "\n".join(sheet.lines)
 
 
@@ -178,7 +178,10 @@ def test_electrical_table_with_and_without_the_offset_table(monkeypatch, tmp_pat
     assert "| model against transistors, six inputs 0.1 to 0.2 LSB beside transitions |" in text
     assert "at most 0 |" in text
     assert "| comparator offset from mismatch, mean | 0.00 (slow) | 2.00 | 2.00 (typ) | mV |" in text
-    assert "mean and sigma over the mismatch samples of `make offset`" in text
+    assert "mismatch samples of `make offset`, which runs the comparator" in text
+    assert "| preamplifier input offset from mismatch, mean | not run | 0.00 | not run | mV |" in text
+    assert "| the same, largest magnitude | not run | 0.50 | not run | mV | at most 3.6 |" in text
+    assert "| latch resolve time, 0.1 mV input | 1.0 | 1.0 | 1.0 | ns | at most 50 |" in text
     assert "has no figure of its own" not in text
     text = electrical_lines(monkeypatch, tmp_path / "comparator_offset.csv")
     assert "| the same, sigma | not run | not run | not run | mV |" in text
