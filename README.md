@@ -92,10 +92,10 @@ The first cut reset the top plates through three stacked NMOS, which left 1.26 L
 | block | file | contents |
 |---|---|---|
 | sar_sample | circuits/sar_sample.spice | 11 transmission gates a side, sized by bit weight, and the top-plate switches |
-| sar_cdac | circuits/sar_cdac.spice, layout/sar_cdac.py | two arrays of 1024 units of 1.8 um x 1.8 um cap_cmim in a dummy ring, netlist and layout both from the placement map |
+| sar_cdac | circuits/sar_cdac.spice, layout/sar_cdac.py | two arrays of 1024 units of 1.8 um x 1.8 um cap_cmim in a dummy ring, netlist and layout both from the placement map, drawn (30914 um2) |
 | sar_driver | circuits/sar_driver.spice | 11 tri-state inverter legs a side between VREF and VSS, gate stages on VDDL |
-| sar_preamp | circuits/sar_preamp.spice | PMOS-input preamplifier with power-down switches |
-| sar_latch | circuits/sar_latch.spice | StrongARM latch, SR latch and output buffer |
+| sar_preamp | circuits/sar_preamp.spice, layout/sar_preamp.py | PMOS-input preamplifier with power-down switches, drawn (497.3 um2) |
+| sar_latch | circuits/sar_latch.spice, layout/sar_latch.py | StrongARM latch, SR latch and output buffer, drawn (295.7 um2) |
 | sar_bias | circuits/sar_bias.spice | IBIAS mirror, VCM divider with its fast-start section and decap |
 | sar_io | circuits/sar_io.spice | always-on input buffers, clock gate, VDDL header and clamp, isolation, reset release |
 | sar_ctrl | rtl/sar_ctrl.sv | SAR sequencer, wake sequence and reset synchroniser |
@@ -105,6 +105,16 @@ circuits/giebel_sar.spice joins the blocks and the logic, and carries estimated 
 The DAC netlist is written by `giebel/write_cdac.py` from the placement map in `giebel/placement.py`, which the layout reads too. doc/dac_notes.md describes the array as drawn.
 
 ![DAC array](doc/sar_cdac.png)
+
+The comparator's two blocks are drawn by layout/sar_preamp.py and layout/sar_latch.py, which place the kit's sg13_lv PCells one at a time. The preamplifier's input pair is a common-centroid row (d A A B B B B A A d) in an n-well on its tail, with its tail units and loads matched the same way. The latch is mirrored about its axis with its input and cross-coupled pairs interdigitated. Each block has its own configuration of kind analog with DRC, LVS, extraction and one row of the project's own: sar_preamp.toml judges the preamplifier's input offset over eight mismatch samples (at most 3.6 mV), and sar_latch.toml the latch's resolve time for 0.1 mV (at most 50 ns at every corner), with a planted fault that wires one cross-coupled device to the wrong output and must fail LVS. doc/comparator_notes.md, section Layout, describes both and what the extraction changed.
+
+| block | area (CELL.area_um2, LVS) | wiring (CELL.wiring_fF) |
+|---|---|---|
+| sar_cdac | 30914 um2 | 9408 fF |
+| sar_preamp | 497.3 um2 | 52.3 fF |
+| sar_latch | 295.7 um2 | 38.6 fF |
+
+![sar_preamp](doc/sar_preamp.png) ![sar_latch](doc/sar_latch.png)
 
 The array's capacitor mismatch is kept in the extracted netlist. Magic writes each unit as its own cap_cmim instance without `mm_ok`, and the kit's mismatch library takes `mm_ok` as 1 when it is absent, so every unit still draws its own sample in the mismatch runs. Two dac mismatch samples read 0.179 and 0.254 LSB against 0.091 LSB nominal (build/work/dac/mismatch2), and the eight samples of the signoff run spread from 0.095 to 0.254 LSB. No project-owned extraction is needed.
 
@@ -143,6 +153,8 @@ Other targets:
 | `make wake` | releases power-down at every corner |
 | `make dac` | draws the array (build/layout/sar_cdac.gds), prints the project's own measurement of LU.b and the wide-line spacings (layout/measure_rules.py), and runs signoff's DRC, LVS and extraction on it |
 | `make dac-png` | redraws doc/sar_cdac.png from the layout |
+| `make comparator` | draws sar_preamp and sar_latch (build/layout) and runs signoff's DRC, LVS and extraction on both |
+| `make comparator-png` | redraws doc/sar_preamp.png and doc/sar_latch.png from the layouts |
 | `make logic` | synthesises the SAR logic onto the kit's cells for the standby and power benches |
 | `make crossings` | the crossings above, recorded in build/crossings |
 | `make model` | fits the converter model from the block benches at every corner and prints its figures (build/model) |

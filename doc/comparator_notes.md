@@ -82,7 +82,7 @@ The bench first finds the threshold by a binary search over +-12.8 mV. The input
 - A DC run of the preamplifier alone had given 0.99 mV over 40 samples (scratch deck, not kept). The whole comparator reads 0.89 mV, inside the architecture's sigma budget of 1.2 mV.
 - The offset is the largest single error in the codes bench, which allows 3 LSB with the offset included. Three sigma take 1.56 LSB of it, and with the mean added the worst corner reaches 1.79 LSB, slightly above the 1.7 LSB that the architecture's error budget gives the comparator and the top-plate switches together. The top-plate switches are not in this bench.
 
-benches/comparator.sp reads the preamplifier's tail node by name (`xpre.tail`) for tail_vds_mv. Once sar_preamp is drawn, its layout must label tail.
+benches/comparator.sp reads the preamplifier's tail node by name (`xpre.tail`) for tail_vds_mv. The drawn preamplifier labels tail on Metal2 in its top cell, so the name survives extraction.
 
 ## Recovery and gain
 
@@ -95,3 +95,74 @@ The gain is about 8.5 rather than 10. Larger or longer loads raise the gain and 
 - The first latch drove a NAND SR latch directly from latp and latn. The NAND input capacitance depends on the stored state, which gave the latch a memory of about 4 mV at its input. A 0.1 mV input after a full-scale input of the other sign was decided wrongly at typ. The isolation inverters and the NOR latch removed it.
 - The bench first found the offset with a ramp of 0.1 mV a cycle over +-3 mV and held the 0.1 mV checks about 0 V. An offset outside the window would have been misread, because the first high decision would then have come from the full-scale steps. Under mismatch the checks failed once the offset passed 0.1 mV. Their measures then found no edge, and signoff voided the sampled runs (both samples of a trial run at slow, seeds 1 and 2). The binary search, with the checks about its own threshold, replaced it. It also cut the transient from 27.8 us to 9.54 us, and the run at typ from about 150 s to about 50 s on one thread.
 - The first power-down current at ff, 125 C was 77 nA, from single load switches, a single 2 um latch tail and wider logic devices. The switch stacks, the stacked tail and minimum logic widths brought it to 27 nA.
+
+## Layout
+
+Both blocks are drawn by short klayout.db scripts (layout/sar_preamp.py, layout/sar_latch.py) that place the kit's sg13_lv PCells one at a time and write the routing themselves. `make comparator-layout` writes build/layout/sar_preamp.gds and build/layout/sar_latch.gds, and `make comparator` runs DRC, LVS and extraction on both. The schematics were not changed for the drawing.
+
+| block | size | area (CELL.area_um2) | wiring (CELL.wiring_fF) |
+|---|---|---|---|
+| sar_preamp | 15.84 um x 31.40 um | 497.3 um2 | 52.3 fF |
+| sar_latch | 17.56 um x 16.84 um | 295.7 um2 | 38.6 fF |
+
+![sar_preamp](sar_preamp.png) ![sar_latch](sar_latch.png)
+
+The pictures come from `make comparator-png` (layout/comparator_png.py).
+
+### sar_preamp
+
+The block is symmetric about its vertical axis. From top to bottom:
+
+- The tail is one PCell of ten 8 um fingers in its own n-well on vdd. The eight inner fingers are the four tail units, two fingers each, and the two outer fingers are dummies with gate, source and drain on vdd.
+- The input pair is a second ten-finger PCell in an n-well tied to tail, in the order d A A B B B B A A d (A is xinputp on inp, B is xinputn on inn, each half 16 um). The dummies sit on tail. inp enters on the left and inn on the right, both on Metal2 at the same height.
+- The six loads stand in one row, d Dn Dp Cp | Cn Dp Dn d, with the cross-coupled pair in the middle and each diode pair centred. With three devices a side in one row the two sides' centroids are 0.55 um apart.
+- The power-down stacks (footp, stackp and their mirror) are one two-finger PCell a side, and the park PMOS devices sit at the row ends in small wells of their own on vdd.
+
+The outputs run on two Metal2 tracks that cross once at the axis. Extraction gives 8.84 fF on outp and 9.28 fF on outn, 2.76 fF of it between them. The 0.44 fF difference comes from the vss dummies' poly beside the outer diode pair. inp carries 8.75 fF and inn 8.04 fF, because the A gate bus spans the row. On a 5.5 pF top plate these are negligible.
+
+### sar_latch
+
+The latch is mirrored about its vertical axis with the nets exchanged. Every matched row (input pair, cross-coupled NMOS, cross-coupled PMOS) reads d P N | P N d, so the two devices of each pair are interdigitated, and the right half is the mirror image of the left with p and n swapped. Each cross-coupled column has its NMOS finger under its PMOS finger with one shared poly gate. The input, mid and lat nets each run on a pair of Metal2 tracks that swap heights at the axis, with one short crossover per pair on Metal3 and Metal4, and supply lines beside each pair as shields. clk climbs to the precharge gates at the block's sides, so no clk wire crosses the centre. inp and inn enter on Metal2 at the left and right edges at the same height. The tracks of each pair match to 0.005 to 0.014 fF, and their coupling to clk and tail to about 0.002 fF.
+
+The first drawing used A B B A rows and passed DRC and LVS, but the extracted latch then decided a +0.1 mV input wrongly at typ. Its threshold had moved to +1.1 to +1.2 mV at the latch input. In an A B B A row the mirror maps A onto A, so latp and latn (and midp and midn) can't be mirror images, and a test capacitor showed that 0.05 fF more clk coupling on latp moves the threshold by about 1.4 mV. The interdigitated rows with twisted tracks brought the threshold to +0.06 to +0.08 mV (scratch decks at typ, not kept). The cost is that the two devices' centroids are one finger pitch (about 1.6 um) apart, so a linear gradient is not cancelled. The latch's share of the comparator offset is divided by the preamplifier gain of about 8.5.
+
+benches/noise.sp reads latp, latn, midp, midn and tail by name, and the layout labels all five on metal in its top cell. signoff keeps them as named inner nets and makes no ports of them.
+
+The planted fault tests/faults/latch_cross_miswire.patch moves the gate contact of one inner cross-coupled column from the latn track to latp, so that column's NMOS and PMOS fingers both have gate and drain on latp. signoff/sar_latch.toml expects LVS to fail on it.
+
+## Extraction
+
+Extraction is capacitance only, as for the array. Every whole-circuit bench in signoff/giebel_sar.toml now simulates both blocks as extracted. Neither schematic carried an estimated wire load, so none was removed. The figures below compare the extracted blocks with the schematics on the same benches and corners (runs in the project's scratch area, not kept).
+
+| figure | schematic typ / slow / fast | extracted typ / slow / fast | bench |
+|---|---|---|---|
+| preamplifier offset over 8 mismatch samples at typ, mean / sigma / largest magnitude | 0.26 / 0.54 / 1.32 mV | 0.15 / 0.77 / 1.15 mV | preamp (sar_preamp.toml) |
+| latch resolve time, 0.1 mV at the preamplifier's output common mode | 2.37 / 3.05 / 2.56 ns | 3.44 / 4.63 / 3.57 ns | latch (sar_latch.toml) |
+| comparator systematic offset | 0.012 / -0.011 / -0.012 mV | 0.035 / 0.010 / 0.036 mV | comparator |
+| comparator resolve time, 0.1 mV after full scale | 2.01 / 2.76 / 2.20 ns | 2.80 / 3.89 / 3.00 ns | comparator |
+| comparator noise, input referred | 158.5 / 133 / 192 uV rms | 142.1 / 119.0 / 172.5 uV rms | noise |
+
+- The preamplifier bench is a DC sweep, so the extracted capacitance does not enter it. The offset changes only because the drawn devices are split into fingers, each of which draws its own mismatch sample, so the samples do not pair one to one with the schematic's. Both sets of eight are well inside 3.6 mV. With the mismatch off, both read 0.000 mV.
+- Resolve times are longer by about 1 ns, from the wiring on the latch's inner nodes. They remain far inside the 50 ns row and the 178 ns high phase.
+- The noise estimate fell by 10%. The added capacitance on the preamplifier outputs narrows the band of the .noise integral (124.3 against 134.7 uV at typ), and the added capacitance on midp and midn lengthens the latch's integration window (845 against 706 ps at typ), which lowers its input-referred share (68.9 against 83.6 uV). The model fit at typ ran on the extracted comparator and gave SNDR 60.25 dB against 60.16 dB.
+- The latch alone in its bench kicks 16.4 mV differential back onto the stand-in's outputs at typ, a node of the preamplifier's load impedance. This kick appears after the decision and comes from the regenerating inner nodes.
+
+### Kickback onto the top plates
+
+One conversion of the near-transition deck (input 512.15 LSB, the major carry, converted to 512) was saved at slow and fast with the array extracted, once with the comparator as schematic and once extracted. At each of the ten decisions we read the plate difference 1 ns before the clock rises, its largest excursion while the clock is high, and its change by 1 ns before the clock falls.
+
+| decision | excursion, schematic comparator (slow / fast) | excursion, extracted (slow / fast) | change left at the falling edge, both |
+|---|---|---|---|
+| bit 9 (0.25 mV input) | 0.067 / 0.060 mV | 0.041 / 0.047 mV | below 0.001 mV |
+| bit 8 (432 mV, full preamplifier swing) | 0.47 / 3.26 mV | 0.36 / 2.72 mV | -0.014 / -0.044 mV |
+| bits 4 to 0 | 0.20 to 0.06 / 0.30 to 0.05 mV | 0.12 to 0.04 / 0.22 to 0.04 mV | below 0.003 mV, apart from the bit-5 tail at slow |
+
+- The kick is largest when the input overdrives the preamplifier, and it returns within the clock's high phase. What stays on the floating plates is at most 0.044 mV (0.03 LSB) at fast, after the largest trial, where the decision has 400 mV of margin. Near balance the residue is a few uV.
+- The extracted comparator kicks about 20% less than the schematic, because the wiring on the preamplifier outputs slows their excursion.
+- At slow the plate difference moves by +0.17 mV during the bit-5 decision, and by -0.08 and +0.01 mV during the bit-4 and bit-3 decisions, in both runs alike. That is the known tail of bit 5's trial from the drivers (doc/design_notes.md), not the comparator.
+- The residues before each decision agree within 0.2 mV between the two runs, and the code is 512 in both.
+
+### Inner nodes
+
+In the same runs the preamplifier outputs stay between -0.04 V and 0.73 V, and the tail between 0.67 and 0.89 V at slow and 0.49 and 0.70 V at fast. latp and latn rise up to 0.14 V above VDD at slow and 0.21 V at fast just after the clock edge, and midn up to 0.08 V and 0.14 V. clkc itself overshoots VDD by 0.08 V in this view, where the logic's clock gate is an ideal d_cosim bridge, and couples through the precharge devices. The overshoot stays far below a junction's turn-on and is smaller with the logic on kit cells. comp settles to within 10% of its rail 1.9 ns (fast) to 2.8 ns (slow) after the clock for the 0.25 mV first decision.
+

@@ -1,6 +1,6 @@
 # Comparator noise
 
-The converter model draws the comparator's noise as one Gaussian term at the preamplifier input for every decision. ngspice has no periodic noise analysis and its devices are silent in transient, so this term is an estimate. benches/noise.sp makes it from a .noise run of the preamplifier and a bound for the latch taken along a transient. All figures in this note are schematic.
+The converter model draws the comparator's noise as one Gaussian term at the preamplifier input for every decision. ngspice has no periodic noise analysis and its devices are silent in transient, so this term is an estimate. benches/noise.sp makes it from a .noise run of the preamplifier and a bound for the latch taken along a transient. The figures in this note are schematic unless said otherwise.
 
 ## Testbench
 
@@ -73,4 +73,4 @@ The latch input pair runs in moderate inversion (gm/Id about 13 /V at typ in pro
 - The preamplifier's settling and the latch kickback. The evaluation pulls the preamplifier outputs down by about 75 mV in common mode at typ (probe2), and the preamplifier noise is treated as stationary.
 - Noise from the DAC, VREF, the drivers, the top-plate switches and the supply during the bit cycles. The sampled kT/C is drawn by the model, not here.
 - The fast corner at 1.08 V listed in the comparator notes, which is not one of the configuration's corners.
-- The extracted latch itself. No layout of sar_latch exists yet, so the replica deck has run on the schematic only. When the latch is drawn, its layout must label midp, midn, tail, latp and latn, the nets that this deck reads. With RC extraction the replicas see the voltage at the labelled piece of each net, not at the device terminal.
+- The drawn latch's own devices. The latch is now drawn and simulated as extracted, and its layout labels midp, midn, tail, latp and latn, the nets that this deck reads. The replicas still have the schematic's single 4 um device a side, where the drawing has two 2 um fingers, and they copy the labelled nets' voltages. Extraction is capacitance only, so a net's voltage is the same at every device terminal. With RC extraction the replicas would see the labelled piece of each net. The extracted figures (142.1, 119.0 and 172.5 uV at typ, slow and fast) and why they fell are in doc/comparator_notes.md, section Extraction.
