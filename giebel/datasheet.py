@@ -451,7 +451,8 @@ def build(reader, draw=True):
     estimates = area_estimate(reader)
     head(sheet, report, array_report, label, names, wake)
     electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias, power, vddl, model, agreement,
-               near, array_dnl, array_samples, preamp_offsets, resolve)
+               near, array_dnl, array_samples, preamp_offsets, resolve,
+               model_label=netlist_label(MODEL / TYPICAL, reader))
     linearity_section(sheet, rows, model, dnl_worst, plotted)
     spectrum_section(sheet, rows, model, sndr_worst, plotted)
     wake_section(sheet, names, wake, label)
@@ -561,7 +562,7 @@ def head(sheet, report, array_report, label, names, wake):
 
 
 def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias, power, vddl, model, agreement,
-               near, array_dnl, array_samples, preamp_offsets, resolve):
+               near, array_dnl, array_samples, preamp_offsets, resolve, model_label="schematic"):
     names = list(corners)
     table = []
 
@@ -627,14 +628,14 @@ def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias
                f"{limit(rows, 'sndr')} (stretch {limit(rows, 'sndr_stretch')})",
                "model with comparator noise from .noise, model runs")
     spread_row("comparator noise, input referred (estimate)", model["noise_uv"], "uV rms", 1, "none",
-               "schematic, .noise in the model runs")
+               f"{model_label}, .noise in the model runs")
     noise_lsb = {corner: model["noise_uv"][corner] * 1e-6 / (2 * vref[corner] / 1024 * model["attenuation"][corner])
                  if present(model["noise_uv"][corner], model["attenuation"][corner]) else model["noise_uv"][corner]
                  for corner in names}
     spread_row("the same, in LSB at the plates (estimate)", noise_lsb, "LSB rms", 3, "none",
-               "schematic noise, model attenuation, model runs")
+               f"noise of the {model_label}, model attenuation, model runs")
     spread_row("comparator offset, systematic", model["offset_mv"], "mV", 3, "none",
-               "schematic, comparator bench's binary search to 0.025 mV in the model runs")
+               f"{model_label}, comparator bench's binary search to 0.025 mV in the model runs")
     found = [value for value in preamp_offsets if present(value)]
     if len(found) > 1:
         preamp = {"mean": float(np.mean(found)), "sigma": float(np.std(found, ddof=1)),

@@ -13,39 +13,42 @@ The inputs are sampled on the bottom plates of a binary-weighted differential ca
 
 ## Results
 
-The DAC array is drawn and every whole-circuit figure below simulates its extraction (capacitance only) with the other blocks as schematics, so these figures are labelled "extracted array". Block figures are schematic, and model figures come from the Python converter model fitted from the block benches at the same corner. The table's figures come from one `.ci/run` of this code (commit e2d0509) on a clean clone with an empty HOME, which runs `make test`: `signoff run signoff/giebel_sar.toml` ended SIGNOFF PASS with all three of its planted faults caught, and `signoff run signoff/sar_cdac.toml` ended SIGNOFF PASS with its fault caught. Its clone lay beside ../shared, so the lock check compared the locked files there and passed. The run took 43.5 minutes on 8 cores and 307 CPU minutes (39.2 minutes for the macro's rows, 3.6 for its faults). Its sign-off folders were copied to build/signoff for the datasheet. That is above CI's 30-minute aim and below the 50 minutes set for this stage. The power bench with the logic on kit cells now makes two runs side by side at each corner (doc/design_notes.md, section Power bench in two runs), and its slow and fast runs, which start after all the locked rows' runs, took 19.5 and 18.6 minutes from 20.1 minutes into the sign-off. The run before it (52.2 minutes) failed one codes mismatch sample on a solver stop, which the codes deck's breakpoints over the reset release now avoid (same section, Failures met on the way). The block figures come from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` runs with the block notes in doc/. doc/datasheet.md gathers them by corner.
+The DAC array, the preamplifier and the latch are drawn, and every whole-circuit figure below simulates their extraction (capacitance only) with the other blocks as schematics, so these figures are labelled "extracted array and comparator". Block figures are schematic unless labelled extracted, and model figures come from the Python converter model fitted from the block benches at the same corner. The table's figures come from one `.ci/run` of this code (commit 872518a) on a clean clone with an empty HOME, which runs `make test`: `signoff run` ended SIGNOFF PASS on all four configurations, giebel_sar with its three planted faults caught, sar_cdac and sar_latch each with its fault caught, and sar_preamp. Its clone lay beside ../shared, so the lock check compared the locked files there and passed. The run took 54.5 minutes on 8 cores: 48.1 minutes for the macro's rows, 5.3 for its faults, and under a minute for each drawn block's configuration. That is above CI's 30-minute aim and above the 50 minutes set for this stage. Every transistor run of the whole circuit simulates more nodes with the comparator extracted (a codes run took 8.3 to 8.7 minutes here, with seven others beside it), and the power bench's slow and fast runs, the longest, started 23 minutes in, after the locked rows' runs, and ended at 48 minutes (doc/design_notes.md, section Power bench in two runs). Its sign-off folders were copied to build/signoff for the datasheet. The block figures come from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` runs with the block notes in doc/. doc/datasheet.md gathers them by corner.
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| worst code error, eight fixed inputs | 3 LSB | 0 | 0 | 0 | codes, extracted array |
-| worst code error, 8 mismatch samples at typ | 3 LSB | 1 | | | codes, extracted array |
-| wake error, first conversion at the earliest and the latest release phase, codes 8 and 1015 | 2 LSB | 0 | 0 | 0 | wake, extracted array |
-| release to first track, latest phase (project row wake_latency) | 1.00 us | 0.808 us | 0.874 us | 0.772 us | wake, extracted array |
-| release to first track, earliest phase | | 0.457 us | 0.523 us | 0.421 us | wake, extracted array |
-| power-down current, supply and reference, logic on kit cells | 500 nA | | | 154 nA | standby, extracted array |
-| the same, stretch | 100 nA | | | 154 nA, unmet | standby, extracted array |
-| active power at 200 kS/s, logic on kit cells | 100 uW | 17.04 uW | | | power, extracted array |
-| codes on kit cells that differ from d_cosim, four conversions in two runs (project row logic_codes) | 0 | 0 | 0 | 0 | power, extracted array |
-| VDDL's lowest point below VDD, logic on kit cells (project row vddl_droop) | 5% | 2.87% | 2.57% | 4.31% | power, extracted array |
+| worst code error, eight fixed inputs | 3 LSB | 0 | 0 | 0 | codes, extracted array and comparator |
+| worst code error, 8 mismatch samples at typ | 3 LSB | 1 | | | codes, extracted array and comparator |
+| wake error, first conversion at the earliest and the latest release phase, codes 8 and 1015 | 2 LSB | 0 | 0 | 0 | wake, extracted array and comparator |
+| release to first track, latest phase (project row wake_latency) | 1.00 us | 0.808 us | 0.874 us | 0.773 us | wake, extracted array and comparator |
+| release to first track, earliest phase | | 0.457 us | 0.523 us | 0.422 us | wake, extracted array and comparator |
+| power-down current, supply and reference, logic on kit cells | 500 nA | | | 154 nA | standby, extracted array and comparator |
+| the same, stretch | 100 nA | | | 154 nA, unmet | standby, extracted array and comparator |
+| active power at 200 kS/s, logic on kit cells | 100 uW | 17.09 uW | | | power, extracted array and comparator |
+| codes on kit cells that differ from d_cosim, four conversions in two runs (project row logic_codes) | 0 | 0 | 0 | 0 | power, extracted array and comparator |
+| VDDL's lowest point below VDD, logic on kit cells (project row vddl_droop) | 5% | 2.88% | 2.57% | 4.32% | power, extracted array and comparator |
 | worst DNL of the array's simulated bit weights | 0.75 LSB | 0.091 | 0.083 | 0.099 | dac, extracted |
 | the same, 8 mismatch samples at typ | 0.75 LSB | 0.254 | | | dac, extracted |
 | array area (sar_cdac.area_um2) | reported | 30914 um2 | | | lvs, extracted |
-| top-plate residue after a full-scale step, at sampling (project row top_plate_reset) | 0.1 LSB | 0.001 | 0.011 | 0.002 | step, extracted array |
+| top-plate residue after a full-scale step, at sampling (project row top_plate_reset) | 0.1 LSB | 0.001 | 0.011 | 0.002 | step, extracted array and comparator |
 | side Ron variation over 0 to 0.9 V | 0.6 kOhm | 0.074 kOhm | 0.433 kOhm | 0.026 kOhm | sample_ron, schematic |
-| comparator noise, input referred (estimate from .noise) | | 0.159 mV rms | 0.133 mV rms | 0.192 mV rms | noise, schematic |
-| comparator offset from mismatch, mean / sigma of 40 samples | | -0.35 / 0.89 mV | -0.33 / 0.87 mV | -0.37 / 0.90 mV | make offset, schematic |
-| worst DNL, nominal array and 16 capacitor draws | 0.75 LSB | 0.259 | 0.253 | 0.296 | model, extracted array |
-| worst INL, the same | 1 LSB | 0.212 | 0.207 | 0.246 | model, extracted array |
-| SNDR, -1 dBFS at 98.0 kHz, worst of the same (estimate, from the comparator noise) | 56 dB | 60.16 dB | 60.02 dB | 59.87 dB | model, extracted array |
-| the same, stretch | 59 dB | met | met | met | model, extracted array |
-| model against transistors, eight fixed inputs | 1 LSB | 0 | 0 | 0 | agreement, extracted array |
-| model against transistors, six inputs 0.1 to 0.2 LSB beside transitions (project row near_agreement) | 0 LSB | 0 | 0 | 0 | agreement, extracted array |
+| preamplifier input offset, 8 mismatch samples at typ, largest magnitude (project row preamp_offset) | 3.6 mV | 1.15 mV | | | preamp, extracted |
+| the same, mean / sigma | | 0.15 / 0.77 mV | | | preamp, extracted |
+| latch resolve time, 0.1 mV at the preamplifier's output common mode (project row latch_resolve) | 50 ns | 3.44 ns | 4.63 ns | 3.57 ns | latch, extracted |
+| comparator noise, input referred (estimate from .noise) | | 0.142 mV rms | 0.119 mV rms | 0.172 mV rms | noise, extracted comparator, model runs |
+| whole comparator offset from mismatch, mean / sigma of 40 samples | | -0.35 / 0.89 mV | -0.33 / 0.87 mV | -0.37 / 0.90 mV | make offset, schematic |
+| worst DNL, nominal array and 16 capacitor draws | 0.75 LSB | 0.259 | 0.253 | 0.294 | model, extracted array and comparator |
+| worst INL, the same | 1 LSB | 0.212 | 0.207 | 0.242 | model, extracted array and comparator |
+| SNDR, -1 dBFS at 98.0 kHz, worst of the same (estimate, from the comparator noise) | 56 dB | 60.25 dB | 60.06 dB | 60.01 dB | model, extracted array and comparator |
+| the same, stretch | 59 dB | met | met | met | model, extracted array and comparator |
+| model against transistors, eight fixed inputs | 1 LSB | 0 | 0 | 0 | agreement, extracted array and comparator |
+| model against transistors, six inputs 0.1 to 0.2 LSB beside transitions (project row near_agreement) | 0 LSB | 0 | 0 | 0 | agreement, extracted array and comparator |
 | logic bench failures, 1080 conversions | 0 | 0 | | | rtl (Verilator) |
 | unknown outputs under reset | 0 | 0 | | | rtl (Icarus) |
 | routing and DRC violations after the flow | 0 | 0 | | | flow (OpenROAD) |
 | worst setup / hold slack, slow and fast Liberty, 5% derate | 0 ns | 17.50 / 0.112 ns | | | flow (OpenROAD) |
 
-The standby bench takes the worse of two input cases (inputs at 0 and 0.9 V, and the reverse), which read the same. The IBIAS pin carries 7.1 nA beside it. The power bench converts 722 then 137, and 137 then 886, in two runs with the logic on the kit's cells and again in d_cosim at every corner, measures the active power over each run's second frame, and prints how many codes differ between the two views (none at any corner) and how far VDDL falls below VDD, which two project rows judge. The d_cosim run gives the analog part alone, 12.99 uW at typ, so the logic and its clock take the other 4.05 uW. VDDL carries a 19.8 pF MOS decap, which took its droop from 16% at slow and 25% at fast to under 5% (doc/design_notes.md, section VDDL droop). The first track comes on the second rising clock edge after the logic's reset is free, T + D to 2T + D after PD falls, where D is the reset release's delay (96 ns at typ, 162 at slow, 60 at fast); the wake bench releases at both ends of that range (doc/design_notes.md, section Wake latency). The planted faults are patches in tests/faults/ that signoff applies to a copy: the bias-enable fault reads 5191 nA in standby at fast, the MSB group one unit short reads 1.00 LSB of DNL in the model at every corner, the frame started one clock edge late gives 8 logic bench failures, and the miswired array (signoff/sar_cdac.toml) fails LVS, so all four are caught. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. `signoff/pending` lists what is not met, and is empty: every binding row is met, and the one stretch row missed (power-down current at most 100 nA) is printed by the sign-off run, as a stretch row gates nothing.
+The standby bench takes the worse of two input cases (inputs at 0 and 0.9 V, and the reverse), which read the same. The IBIAS pin carries 7.1 nA beside it. The power bench converts 722 then 137, and 137 then 886, in two runs with the logic on the kit's cells and again in d_cosim at every corner, measures the active power over each run's second frame, and prints how many codes differ between the two views (none at any corner) and how far VDDL falls below VDD, which two project rows judge. The d_cosim run gives the analog part alone, 13.04 uW at typ, so the logic and its clock take the other 4.05 uW. VDDL carries a 19.8 pF MOS decap, which took its droop from 16% at slow and 25% at fast to under 5% (doc/design_notes.md, section VDDL droop). The first track comes on the second rising clock edge after the logic's reset is free, T + D to 2T + D after PD falls, where D is the reset release's delay (96 ns at typ, 162 at slow, 62 at fast); the wake bench releases at both ends of that range (doc/design_notes.md, section Wake latency). The planted faults are patches in tests/faults/ that signoff applies to a copy: the bias-enable fault reads 5191 nA in standby at fast, the MSB group one unit short reads 1.00 LSB of DNL in the model at every corner, the frame started one clock edge late gives 8 logic bench failures, the miswired array (signoff/sar_cdac.toml) fails LVS, and so does the latch with one cross-coupled device on the wrong output (signoff/sar_latch.toml), so all five are caught. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. `signoff/pending` lists what is not met, and is empty: every binding row is met, and the one stretch row missed (power-down current at most 100 nA) is printed by the sign-off run, as a stretch row gates nothing.
 
 ### Power-down current by block
 

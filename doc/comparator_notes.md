@@ -132,7 +132,13 @@ The planted fault tests/faults/latch_cross_miswire.patch moves the gate contact 
 
 ## Extraction
 
-Extraction is capacitance only, as for the array. Every whole-circuit bench in signoff/giebel_sar.toml now simulates both blocks as extracted. Neither schematic carried an estimated wire load, so none was removed. The figures below compare the extracted blocks with the schematics on the same benches and corners (runs in the project's scratch area, not kept).
+Extraction is capacitance only, as for the array. Every whole-circuit bench in signoff/giebel_sar.toml now simulates both blocks as extracted. Neither schematic carried an estimated wire load, so none was removed. The extracted netlists (build/signoff/giebel_sar/netlists/sar_preamp.spice and sar_latch.spice) hold one device a finger, with the schematics' connections, and wiring capacitors only:
+
+- In the preamplifier each input couples about 1 fF to the output its own device drives (inp to outn 1.02 fF, inn to outp 1.10 fF), beside the input devices' own gate-drain capacitance. The inputs couple 4.5 fF each to tail and 1.4 fF to each other. The outputs couple 2.8 fF to each other and 1.5 fF each to tail.
+- In the latch the two sides of each pair match to within 1%: latp and latn 1.60 and 1.61 fF to vdd and 1.37 fF each to vss, midp and midn 1.26 and 1.25 fF to vss, and 0.118 fF each from clk to latp and latn.
+- Magic gives the whole area of a shared diffusion to one device, so a few shorted dummies carry junction areas of 10 to 41 um2. Their source, drain and bulk are on one net, so those junctions carry no current.
+
+The figures below compare the extracted blocks with the schematics on the same benches and corners (runs in the project's scratch area, not kept).
 
 | figure | schematic typ / slow / fast | extracted typ / slow / fast | bench |
 |---|---|---|---|
