@@ -13,7 +13,7 @@ The inputs are sampled on the bottom plates of a binary-weighted differential ca
 
 ## Results
 
-The DAC array, the preamplifier and the latch are drawn, and every whole-circuit figure below simulates their extraction (capacitance only) with the other blocks as schematics, so these figures are labelled "extracted array and comparator". Block figures are schematic unless labelled extracted, and model figures come from the Python converter model fitted from the block benches at the same corner. The table's figures come from one `.ci/run` of this code (commit 872518a) on a clean clone with an empty HOME, which runs `make test`: `signoff run` ended SIGNOFF PASS on all four configurations, giebel_sar with its three planted faults caught, sar_cdac and sar_latch each with its fault caught, and sar_preamp. Its clone lay beside ../shared, so the lock check compared the locked files there and passed. The run took 54.5 minutes on 8 cores: 48.1 minutes for the macro's rows, 5.3 for its faults, and under a minute for each drawn block's configuration. That is above CI's 30-minute aim and above the 50 minutes set for this stage. Every transistor run of the whole circuit simulates more nodes with the comparator extracted (a codes run took 8.3 to 8.7 minutes here, with seven others beside it), and the power bench's slow and fast runs, the longest, started 23 minutes in, after the locked rows' runs, and ended at 48 minutes (doc/design_notes.md, section Power bench in two runs). Its sign-off folders were copied to build/signoff for the datasheet. The block figures come from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` runs with the block notes in doc/. doc/datasheet.md gathers them by corner.
+The DAC array, the preamplifier and the latch are drawn, and every whole-circuit figure below simulates their extraction (capacitance only) with the other blocks as schematics, so these figures are labelled "extracted array and comparator". Block figures are schematic unless labelled extracted, and model figures come from the Python converter model fitted from the block benches at the same corner. The table's figures come from one `.ci/run` of this code (commit 872518a) on a clean clone with an empty HOME, which runs `make test`: `signoff run` ended SIGNOFF PASS on all four configurations, giebel_sar with its three planted faults caught, sar_cdac and sar_latch each with its fault caught, and sar_preamp. Its clone lay beside ../shared, so the lock check compared the locked files there and passed. The run took 54.5 minutes on 8 cores: 48.1 minutes for the macro's rows, 5.3 for its faults, and under a minute for each drawn block's configuration. CPU time was not measured in that run. A second clean-clone run, of commit f6eb4f1 (the same circuits, benches and configurations, with this README, the datasheet and the datasheet's labels of the model runs), also passed on all four configurations and took 61.0 minutes and 431 CPU minutes (53.7 minutes for the macro's rows, 6.3 for its faults); its first eight codes runs took 12 minutes each against 8.5 in the first run. Both are above CI's 30-minute aim and above the 50 minutes set for this stage. Every transistor run of the whole circuit simulates more nodes with the comparator extracted (a codes run took 8.3 to 8.7 minutes here, with seven others beside it), and the power bench's slow and fast runs, the longest, started 23 minutes in, after the locked rows' runs, and ended at 48 minutes (doc/design_notes.md, section Power bench in two runs). Its sign-off folders were copied to build/signoff for the datasheet. The block figures come from `signoff sim signoff/giebel_sar.toml BENCH --corner CORNER` runs with the block notes in doc/. doc/datasheet.md gathers them by corner.
 
 | figure | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|

@@ -226,7 +226,7 @@ The two-run figures come from `signoff sim signoff/giebel_sar.toml power --corne
 
 In the first CI run with the split bench (52.2 minutes, 353 CPU minutes), the power bench's slow and fast runs started 19.6 and 21.9 minutes into the sign-off and took 27.6 and 26.0 minutes, with the load on the 8 cores at 12 to 19. The agreement bench then ran its two decks and its fit side by side, four processes that signoff counts as one worker. It now runs them one after another. The same CI run failed one codes mismatch sample (failures below). In the CI run of commit e2d0509, with both changes, the power bench's slow and fast runs started 20.1 and 20.5 minutes into the sign-off and took 19.5 and 18.6 minutes, and the whole run took 43.5 minutes and 307 CPU minutes.
 
-With the comparator extracted (CI run of commit 872518a), the power bench's slow and fast runs started 23.1 and 23.3 minutes into the sign-off and took 24.9 and 24.4 minutes, and the typical run took 29.8 minutes from 9.1 minutes. The agreement runs took 25.6 to 27.4 minutes from 19.3 to 20.6 minutes, and three of the codes bench's mismatch samples, started when the first eight runs ended, took about 15 minutes each beside the multi-process benches. The macro's rows took 48.1 minutes and the whole CI run 54.5 minutes, above the 50 minutes set for this stage. No bench was shortened for it.
+With the comparator extracted (CI run of commit 872518a), the power bench's slow and fast runs started 23.1 and 23.3 minutes into the sign-off and took 24.9 and 24.4 minutes, and the typical run took 29.8 minutes from 9.1 minutes. The agreement runs took 25.6 to 27.4 minutes from 19.3 to 20.6 minutes, and three of the codes bench's mismatch samples, started when the first eight runs ended, took about 15 minutes each beside the multi-process benches. The macro's rows took 48.1 minutes and the whole CI run 54.5 minutes, above the 50 minutes set for this stage. A second CI run of commit f6eb4f1, with the same benches, took 61.0 minutes and 431 CPU minutes. There every run was slower (the first eight codes runs 12 minutes each), and the power bench's slow and fast runs started 27.0 and 27.3 minutes in and ended at 53.6 minutes. No bench was shortened for it.
 
 ### Failures met on the way
 
