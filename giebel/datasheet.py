@@ -357,10 +357,6 @@ def build(reader, draw=True):
         reader.lack(f"the sign-off run in {relative(SIGNOFF)} has no {bench} bench")
     values = row_values(SIGNOFF / "spec" / "values.csv", reader)
     label = netlist_label(SIGNOFF, reader)
-    array_report_path = ARRAY / "report.json"
-    array_report = json.loads(array_report_path.read_text()) if array_report_path.is_file() else None
-    if array_report is None:
-        reader.lack(f"{relative(array_report_path)}: no sign-off run of the array")
 
     # FIGURES BY CORNER
     codes = {corner: row_at(values, "codes_corners", corner, reader) for corner in names}
@@ -449,7 +445,7 @@ def build(reader, draw=True):
 
     # WRITE
     estimates = area_estimate(reader)
-    head(sheet, report, array_report, label, names, wake)
+    head(sheet, report, label, names, wake)
     electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias, power, vddl, model, agreement,
                near, array_dnl, array_samples, preamp_offsets, resolve,
                model_label=netlist_label(MODEL / TYPICAL, reader))
@@ -503,7 +499,7 @@ def block_verdict(folder):
     return f"SIGNOFF {json.loads(path.read_text()).get('verdict', 'unknown')}"
 
 
-def head(sheet, report, array_report, label, names, wake):
+def head(sheet, report, label, names, wake):
     sheet.add(
         "# giebel-sar datasheet",
         "",
