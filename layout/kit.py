@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+import measure_rules
 from measure_rules import RuleError
 
 LVS_LAYERS = Path("ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs")
@@ -53,3 +54,14 @@ def load_devices():
     import sg13g2_pycell_lib  # noqa: F401
     if db.Library.library_by_name("SG13_dev") is None:
         raise RuleError("the kit's device library SG13_dev did not load")
+
+
+def rules_and_layers(needed, drawn):
+    """The kit's rule values named in needed, and its layer numbers, checked for every layer in drawn."""
+    folder = measure_rules.deck_folder()
+    rule = rule_table(folder, needed)
+    layers = measure_rules.layer_numbers(folder / "layers_def.drc")
+    missing = [name for name in drawn if name + "_drw" not in layers]
+    if missing:
+        raise RuleError(f"layers missing: {', '.join(missing)}")
+    return rule, layers

@@ -182,6 +182,15 @@ class Sheet:
     def trunk(self, x, y0, y1):
         self.vline("metal3", x, min(y0, y1) - self.via2_along / 2, max(y0, y1) + self.via2_along / 2, self.track)
 
+    def twisted_pair(self, levels, low_end, high_end):
+        """Tracks of a pair from the axis out to x = +-low_end (low level, left) and +-high_end (high level)."""
+        low, high = levels
+        self.track_line(low, -low_end, -CROSS)
+        self.track_line(high, CROSS, high_end)
+        self.track_line(high, -high_end, -CROSS)
+        self.track_line(low, CROSS, low_end)
+        self.crossover(levels)
+
     def crossover(self, levels):
         """Two Metal2 tracks exchange their nets at the axis, so each net runs half its length on either.
 
@@ -341,13 +350,9 @@ def draw(sheet):
             sheet.box("gatpoly", device.gate[0], y - sheet.pad / 2, device.gate[1], device.poly_bottom)
             sheet.gate_contact(device.gate_centre, y)
             sheet.via1(device.gate_centre, y)
-    low, high = INPUT_LEVELS
+    low = INPUT_LEVELS[0]
     gate = inputs[1, "inner"].gate_centre
-    sheet.track_line(low, -RING_X[1] + sheet.via2_along / 2, -CROSS)
-    sheet.track_line(high, CROSS, gate)
-    sheet.track_line(high, -gate, -CROSS)
-    sheet.track_line(low, CROSS, RING_X[1] - sheet.via2_along / 2)
-    sheet.crossover(INPUT_LEVELS)
+    sheet.twisted_pair(INPUT_LEVELS, RING_X[1] - sheet.via2_along / 2, gate)
     sheet.label("metal2", "inp", -RING_X[1] + 0.1, low)
     sheet.label("metal2", "inn", RING_X[1] - 0.1, low)
 
@@ -377,14 +382,10 @@ def draw(sheet):
             x = device.inner(side) if position == "outer" else device.outer(side)
             sheet.strip(x, 2.0 - 0.1, CROSS_N_BOTTOM + 0.1)
             sheet.via1(x, level[side, "midp" if p_side(side, position) else "midn"])
-    low, high = MID_LEVELS
+    high = MID_LEVELS[1]
     drain = inputs[1, "inner"].outer(1)
     mid_trunk = precharge[1, "mid"].inner(1)
-    sheet.track_line(low, -drain, -CROSS)
-    sheet.track_line(high, CROSS, mid_trunk)
-    sheet.track_line(high, -mid_trunk, -CROSS)
-    sheet.track_line(low, CROSS, drain)
-    sheet.crossover(MID_LEVELS)
+    sheet.twisted_pair(MID_LEVELS, drain, mid_trunk)
     sheet.label("metal2", "midp", -mid_trunk, high)
     sheet.label("metal2", "midn", mid_trunk, high)
 
@@ -403,14 +404,10 @@ def draw(sheet):
             sheet.strip(drain, lower.top - 0.1, upper.bottom + 0.1)
             sheet.via1(drain, lat_level[side, drain_net])
             sheet.strip(source, upper.top - 0.1, vdd_reach)
-    low, high = LAT_LEVELS
+    low = LAT_LEVELS[0]
     gate = cross_n[1, "outer"].gate_centre
     lat_drain = precharge[1, "lat"].inner(1)
-    sheet.track_line(low, -lat_drain, -CROSS)
-    sheet.track_line(high, CROSS, gate)
-    sheet.track_line(high, -gate, -CROSS)
-    sheet.track_line(low, CROSS, lat_drain)
-    sheet.crossover(LAT_LEVELS)
+    sheet.twisted_pair(LAT_LEVELS, lat_drain, gate)
     sheet.label("metal2", "latp", -lat_drain, low)
     sheet.label("metal2", "latn", lat_drain, low)
 
@@ -529,12 +526,7 @@ def main(argv=None):
     parser.add_argument("output", nargs="?", default=str(OUTPUT))
     args = parser.parse_args(argv)
     try:
-        folder = measure_rules.deck_folder()
-        rule = kit.rule_table(folder, NEEDED)
-        layers = measure_rules.layer_numbers(folder / "layers_def.drc")
-        missing = [name for name in DRAWN if name + "_drw" not in layers]
-        if missing:
-            raise measure_rules.RuleError(f"layers missing: {', '.join(missing)}")
+        rule, layers = kit.rules_and_layers(NEEDED, DRAWN)
         kit.load_devices()
         sheet = draw(Sheet(rule, layers, kit.text_layers(TEXTS)))
     except measure_rules.RuleError as error:

@@ -561,12 +561,7 @@ def main(argv=None):
     parser.add_argument("output", nargs="?", default=str(OUTPUT))
     args = parser.parse_args(argv)
     try:
-        folder = measure_rules.deck_folder()
-        rule = kit.rule_table(folder, NEEDED)
-        layers = measure_rules.layer_numbers(folder / "layers_def.drc")
-        missing = [name for name in DRAWN if name + "_drw" not in layers]
-        if missing:
-            raise measure_rules.RuleError(f"layers missing: {', '.join(missing)}")
+        rule, layers = kit.rules_and_layers(NEEDED, DRAWN)
         kit.load_devices()
         sheet = Sheet(layers, kit.text_layers(TEXTS))
         Preamp(rule, sheet).draw()
