@@ -28,8 +28,9 @@ wake: cosim layouts
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) wake --corner $$corner --samples 0 || exit 1; done
 
 # CROSSINGS OUTSIDE THE LOCKED CORNERS
-# Each block's shortest bench at every crossing, and the whole converter where
-# top-plate leakage is highest and headroom least. Recorded, never run by CI.
+# Each block's shortest bench at every crossing, the whole converter where
+# top-plate leakage is highest and headroom least, and the wake-up at tt, 1.08 V
+# and -40 C. Recorded, never run by CI.
 CROSSINGS := fast_low slow_bcs fast_wcs
 CROSSINGS_DIR := build/crossings
 JOBS ?= 8
@@ -44,6 +45,8 @@ crossings: cosim layouts
 	done
 	$(SIGNOFF) sim crossings/giebel_sar.toml codes wake --corner fast_low -j $(JOBS) \
 	    --out $(CROSSINGS_DIR)/whole_fast_low 2>&1 | tee $(CROSSINGS_DIR)/whole_fast_low.log
+	$(SIGNOFF) sim crossings/giebel_sar.toml wake --corner typ_low_cold -j $(JOBS) \
+	    --out $(CROSSINGS_DIR)/wake_typ_low_cold 2>&1 | tee $(CROSSINGS_DIR)/wake_typ_low_cold.log
 
 # MODEL, FITTED FROM THE BLOCK BENCHES AT EACH CORNER
 MODEL_DIR := build/model

@@ -159,7 +159,6 @@ echo "pd_current_na = $&pd_current_na"
 let from = 0.5*period
 let to = t_release
 meas tran m.trk_max max v(trk) from=$&from to=$&to
-meas tran m.tps_max max v(tps) from=$&from to=$&to
 meas tran m.en_max max v(en) from=$&from to=$&to
 meas tran m.clkc_max max v(clkc) from=$&from to=$&to
 meas tran m.clkg_max max v(clkg) from=$&from to=$&to
@@ -170,13 +169,14 @@ meas tran m.dout9_max max v(dout9) from=$&from to=$&to
 meas tran m.valid_max max v(valid) from=$&from to=$&to
 meas tran m.ready_max max v(ready) from=$&from to=$&to
 meas tran m.trkb_min min v(trkb) from=$&from to=$&to
+meas tran m.tps_min min v(tps) from=$&from to=$&to
 meas tran m.enb_min min v(enb) from=$&from to=$&to
 meas tran m.biasenb_min min v(biasenb) from=$&from to=$&to
 meas tran m.fastb_min min v(fastb) from=$&from to=$&to
 meas tran m.rst_min min v(rst) from=$&from to=$&to
 meas tran m.vddl_max max v(vddl) from=$&from to=$&to
-let low_worst = max(max(max(max(m.trk_max, m.tps_max), max(m.en_max, m.clkc_max)), max(max(m.clkg_max, m.fast_max), max(m.biasen_max, m.dout0_max))), max(max(m.dout9_max, m.valid_max), m.ready_max))
-let high_worst = vdd - min(min(m.trkb_min, min(m.enb_min, m.biasenb_min)), min(m.fastb_min, m.rst_min))
+let low_worst = max(max(max(m.trk_max, max(m.en_max, m.clkc_max)), max(max(m.clkg_max, m.fast_max), max(m.biasen_max, m.dout0_max))), max(max(m.dout9_max, m.valid_max), m.ready_max))
+let high_worst = vdd - min(min(min(m.trkb_min, m.tps_min), min(m.enb_min, m.biasenb_min)), min(m.fastb_min, m.rst_min))
 let iso_error_mv = 1000*max(low_worst, high_worst)
 let vddl_pd_mv = 1000*m.vddl_max
 echo "iso_error_mv = $&iso_error_mv"

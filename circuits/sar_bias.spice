@@ -17,11 +17,11 @@ xpref vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u p
 xpclamp vbp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * VCM DIVIDER
-* 2 x 200 kOhm, 2.25 uA from VREF; both ends switched so no branch leaks in power-down
-xpdiv vtop enb vref vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2 x 200 kOhm, 2.25 uA from VREF. Only the top end is switched. In power-down the lower half holds VCM at VSS,
+* and with it the top plates, whose switches sar_io keeps on there.
+xpdiv vtop enb vref vref sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ off with its gate 0.18 to 0.42 V above its source
 xrtop vtop vcm vss rhigh w=0.5u l=60u
-xrbot vcm vbot vss rhigh w=0.5u l=60u
-xndiv vbot en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrbot vcm vss vss rhigh w=0.5u l=60u
 
 * FAST START SECTION
 * 2 x 20 kOhm rppd gives 130 ns with the top plates; switches kept under 2% of the leg

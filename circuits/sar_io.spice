@@ -98,7 +98,11 @@ xrst vddok pdb rst vdd vss sar_io_nand wp=0.5u wn=0.4u $ 20 fF of logic reset in
 * CONTROL ISOLATION
 xitrk trk_l pdb trk vdd vss sar_io_iso wp=6.5u wn=2u wnand=1u $ 255 fF of sampling gates in 0.9 ns at ss
 xitrkb trk trkb vdd vss sar_io_inv_stack wp=2u wn=1.6u $ 139 fF in 0.85 ns
-xitps tps_l pdb tps vdd vss sar_io_iso wp=0.6u $ 16 fF
+* The top-plate switches stay on through power-down, where sar_bias holds VCM at VSS, so the plates cannot float.
+* Floating, they would charge above VCM from the preamp's gate current, and at ss, 1.08 V, -40 C the switches
+* cannot return a plate from there within the first track.
+xitpsn tps_l pdi tpsn vdd vss sar_io_nor
+xitps tpsn tps vdd vss sar_io_inv_stack wp=0.6u wn=0.6u $ 16 fF, high in power-down
 xidrv drv_l pdb en vdd vss sar_io_iso wp=2u wn=0.6u wnand=0.5u $ every leg enable of sar_driver, 1.05 ns edge at slow
 xidrvb en enb vdd vss sar_io_inv_stack wp=1u wn=1.2u $ 1.16 ns edge at slow
 xicen cen_l clkg clkc vdd vss sar_io_iso wp=1.5u wn=0.6u $ up to 50 fF of StrongARM clock in 0.75 ns

@@ -364,8 +364,8 @@ def build(reader, draw=True):
                for index in range(1, MISMATCH_SAMPLES + 1)}
     wake_logs = {corner: bench_log(SIGNOFF, "wake", corner) for corner in names}
     wake = {key: {corner: reader.figure(wake_logs[corner], key) for corner in names}
-            for key in ("error_lsb", "early_error_lsb", "late_error_lsb", "delay_us", "early_delay_us",
-                        "probe_reset_delay_ns")}
+            for key in ("error_lsb", "early_error_lsb", "late_error_lsb", "code_error_lsb", "delay_us",
+                        "early_delay_us", "probe_reset_delay_ns", "plates_at_release_v")}
     standby = {"fast": row_at(values, "standby_current", "fast", reader)}
     ibias = reader.figure(bench_log(SIGNOFF, "standby", "fast"), "ibias_na")
     power_logs = {corner: bench_log(SIGNOFF, "power", corner) for corner in names}
@@ -544,6 +544,8 @@ def head(sheet, report, label, names, wake):
         "- sar_io stays on VDD. It blocks CLK and holds every analog control, the comparator clock, the bias "
         "enables, the VCM fast start, DOUT, VALID and READY at safe levels.",
         "- Series switches open every bias branch, and IBIAS is blocked.",
+        "- The top-plate switches stay on, and the lower half of the VCM divider holds VCM at VSS, so both top "
+        "plates sit at VSS however long the power-down lasts.",
         "",
         "When PD falls, VDDL returns, and a VDD-powered inverter releases the logic's reset a delay D later, once "
         "it sees VDDL up. A two-flop synchroniser in the logic passes the release on CLK, and the first track "
@@ -596,6 +598,8 @@ def electrical(sheet, corners, rows, label, codes, samples, wake, standby, ibias
                   at(greatest, 0, samples), "LSB", limit(rows, "codes_mismatch"), f"{label}, codes, sign-off run"])
     spread_row("wake error, first conversion, earliest and latest phase", wake["error_lsb"], "LSB", 0,
                limit(rows, "wake"), f"{label}, wake, sign-off run")
+    spread_row("every conversion after release, against the ideal code", wake["code_error_lsb"], "LSB", 0,
+               limit(rows, "wake_codes"), f"{label}, wake, sign-off run")
     spread_row("release to first track, latest phase", wake["delay_us"], "us", 3, limit(rows, "wake_latency"),
                f"{label}, wake, sign-off run")
     spread_row("release to first track, earliest phase", wake["early_delay_us"], "us", 3, "none",
@@ -802,24 +806,30 @@ def wake_section(sheet, names, wake, label):
     sheet.add(
         "## Wake-up",
         "",
-        "The wake bench powers the macro down with VCM and the top plates discharged, checks that every output and "
-        "switch control holds its reset level, and releases PD for codes 8 and 1015 at two phases. A probe run "
+        "Each run of the wake bench starts in power-down from the operating point with PD high, where leakage and "
+        "the power-down hold set every node, with 1e13 Ohm shunts on the nodes that nothing drives. It checks "
+        "that every output and switch control holds its power-down level, and releases PD for codes 8 and 1015 "
+        "at two phases. A probe run "
         "measures the reset delay D and the clock's edges. The earliest phase releases PD so that the reset comes "
         "free 3 ns before a rising edge, which then starts the synchroniser; the latest releases it so that the "
         "reset comes free 3 ns after that edge, and the synchroniser starts one period later. Each run checks "
         "from its own waveforms that it reached its phase. Every first conversion must read within the "
-        "specification's limit of its settled code, and the latest phase's first track must come within 1.00 us "
-        f"({label}, sign-off run). No phase gives a track exactly 1.00 us after release.",
+        "specification's limit of its settled code, every conversion after the release within 3 LSB of its ideal "
+        "code, and the latest phase's first track must come within 1.00 us "
+        f"({label}, sign-off run). No phase gives a track exactly 1.00 us after release. The highest of the top "
+        "plates and VCM at any release is given beside them.",
         "",
     )
     rows = []
     for corner in names:
         rows.append([corner, number(wake["probe_reset_delay_ns"][corner], 1),
                      number(wake["early_delay_us"][corner], 3), number(wake["early_error_lsb"][corner], 0),
-                     number(wake["delay_us"][corner], 3), number(wake["late_error_lsb"][corner], 0)])
+                     number(wake["delay_us"][corner], 3), number(wake["late_error_lsb"][corner], 0),
+                     number(wake["code_error_lsb"][corner], 0), number(wake["plates_at_release_v"][corner], 4)])
     sheet.table(["corner", "release to reset release D (ns)", "release to first track, earliest (us)",
                  "wake error, earliest (LSB)", "release to first track, latest (us)",
-                 "wake error, latest (LSB)"], rows)
+                 "wake error, latest (LSB)", "code error after release (LSB)",
+                 "top plates and VCM at release, highest (V)"], rows)
 
 
 def block_name(block, cells):

@@ -244,10 +244,10 @@ def power_figures(gates, cosim, vdd):
     return lines
 
 
-WAKE_LOW = ["ready", "valid", *[f"dout{bit}" for bit in range(BITS)], "trk", "tps", "en", "clkc", "fast", "clkg"]
-WAKE_HIGH = ["trkb", "enb"]
+WAKE_LOW = ["ready", "valid", *[f"dout{bit}" for bit in range(BITS)], "trk", "en", "clkc", "fast", "clkg"]
+WAKE_HIGH = ["trkb", "enb", "tps"]
 WAKE_COLUMNS = ["pd", "rst", "valid", "ready", "tps", *[f"dout{bit}" for bit in range(BITS)],
-                "trk", "trkb", "en", "enb", "clkc", "fast", "clkg"]
+                "trk", "trkb", "en", "enb", "clkc", "fast", "clkg", "topp", "topn", "vcm"]
 
 
 def reset_violations(table, vdd, start, stop):
@@ -309,18 +309,20 @@ def wake_release(path, vdd):
 class Wake:
     """One release from power-down, as measured."""
 
-    def __init__(self, release, delay, track_edge, first, settled, violations):
+    def __init__(self, release, delay, track_edge, codes, violations, plates):
         self.release = release            # Release: PD, reset release and clock edges
         self.delay = delay                # release to the first track
         self.reset_delay = release.reset_delay
         self.track_edge = track_edge      # the first track comes on this clock edge after the reset release, from 1
-        self.first = first
-        self.settled = settled
+        self.codes = codes                # every conversion after the release, in order
+        self.first = codes[0]
+        self.settled = codes[-1]
         self.violations = violations
+        self.plates = plates              # topp, topn and vcm at the release
 
 
 def wake_case(path, vdd, period, settle=50e-9):
-    """The release of one wake run, its first track, its first and settled (last) codes and reset faults."""
+    """The release of one wake run, its first track, its codes, reset faults and the plates' levels at release."""
     table = read_table(path, WAKE_COLUMNS)
     release = Release(table, vdd)
     time = table["time"]
@@ -332,7 +334,8 @@ def wake_case(path, vdd, period, settle=50e-9):
     if len(codes) < 2:
         raise MeasurementError(f"{len(codes)} conversions after release, at least two expected")
     violations = reset_violations(table, vdd, settle, release.moment)
-    return Wake(release, tracks[0] - release.moment, len(edges), codes[0], codes[-1], violations)
+    plates = {name: value_at(time, table[name], release.moment) for name in ("topp", "topn", "vcm")}
+    return Wake(release, tracks[0] - release.moment, len(edges), codes, violations, plates)
 
 
 def main(argv=None):

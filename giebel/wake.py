@@ -8,6 +8,10 @@ free just before one of those edges (earliest phase: that edge starts the
 synchroniser) and just after it (latest phase: the next edge does). Each
 case checks from its own waveforms that its reset came free on the side
 of the edge it was set for.
+
+Every run starts from the operating point with PD high, so the plates and
+VCM start where the power-down leaves them, and each case prints their
+levels at the release.
 """
 
 import os
@@ -66,6 +70,8 @@ def main():
         edge, moments = releases(found)
         cases = {f"{phase}_{code}": {"wake_release": f"{moment:.6e}", "wake_code": code}
                  for phase, moment in moments.items() for code in CODES}
+        # each input sits at the middle of its code, so that code is the ideal one
+        ideal = {name: parameters["wake_code"] for name, parameters in cases.items()}
         tables = run_cases(TEMPLATE, cases)
         wakes = {name: measure.wake_case(table, vdd, PERIOD) for name, table in tables.items()}
     except measure.MeasurementError as error:
@@ -89,6 +95,8 @@ def main():
         print(f"{name}_track_edge = {wake.track_edge}")
         print(f"{name}_first = {wake.first}")
         print(f"{name}_settled = {wake.settled}")
+        for plate, level in wake.plates.items():
+            print(f"{name}_{plate}_at_release_v = {level:.4f}")
         if problem := phase_error(phase, wake, edge):
             print(f"wake: {name}: {problem}, not the {phase} phase", file=sys.stderr)
             phases_missed += 1
@@ -99,8 +107,10 @@ def main():
     early = [wake for name, wake in wakes.items() if name.startswith("early")]
     late = [wake for name, wake in wakes.items() if name.startswith("late")]
     print(f"error_lsb = {max(abs(wake.first - wake.settled) for wake in wakes.values())}")
+    print(f"code_error_lsb = {max(abs(code - ideal[name]) for name, wake in wakes.items() for code in wake.codes)}")
     print(f"early_error_lsb = {max(abs(wake.first - wake.settled) for wake in early)}")
     print(f"late_error_lsb = {max(abs(wake.first - wake.settled) for wake in late)}")
+    print(f"plates_at_release_v = {max(level for wake in wakes.values() for level in wake.plates.values()):.4f}")
     print(f"delay_us = {max(wake.delay for wake in late) * 1e6:.4f}")
     print(f"early_delay_us = {min(wake.delay for wake in early) * 1e6:.4f}")
     print(f"reset_faults = {faults}")

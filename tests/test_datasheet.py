@@ -166,7 +166,7 @@ def electrical_lines(monkeypatch, table):
     model = {key: dict(by_corner) for key in ("dnl_lsb", "inl_lsb", "sndr_db", "noise_uv", "offset_mv", "attenuation")}
     sheet = datasheet.Sheet(datasheet.Reader())
     datasheet.electrical(sheet, corners, rows, "schematic", by_corner, eight,
-                         {key: dict(by_corner) for key in ("error_lsb", "delay_us", "early_delay_us")},
+                         {key: dict(by_corner) for key in ("error_lsb", "code_error_lsb", "delay_us", "early_delay_us")},
                          {"fast": 1.0}, 1.0, {"total_uw": 1.0}, {key: dict(by_corner) for key in
                                                                   ("vddl_droop_pct", "code_mismatches")},
                          model, by_corner, by_corner, by_corner, eight, [0.5, -0.5] * 4, by_corner)
@@ -182,6 +182,7 @@ def test_electrical_table_with_and_without_the_offset_table(monkeypatch, tmp_pat
     assert "| preamplifier input offset from mismatch, mean | not run | 0.00 | not run | mV |" in text
     assert "| the same, largest magnitude | not run | 0.50 | not run | mV | at most 3.6 |" in text
     assert "| latch resolve time, 0.1 mV input | 1.0 | 1.0 | 1.0 | ns | at most 50 |" in text
+    assert "| every conversion after release, against the ideal code | 1 | 1 | 1 | LSB | at most 3 |" in text
     assert "has no figure of its own" not in text
     text = electrical_lines(monkeypatch, tmp_path / "comparator_offset.csv")
     assert "| the same, sigma | not run | not run | not run | mV |" in text

@@ -12,9 +12,10 @@ def clock(time, edge):
 
 
 def wake_table(path, release=2e-6, delay=1e-6, codes=(9, 8), faults=(), reset_delay=80e-9, step=PERIOD / 10,
-               edge=PERIOD / 2):
+               edge=PERIOD / 2, plates=None):
     """PD released at release; frames from release + delay, VALID at 13.5T of each; the clock runs once powered."""
     track = release + delay
+    plates = plates or {}
     rows = []
     count = int((track + len(codes) * 14 * PERIOD + PERIOD) / step)
     for index in range(count):
@@ -26,6 +27,9 @@ def wake_table(path, release=2e-6, delay=1e-6, codes=(9, 8), faults=(), reset_de
         for name in measure.WAKE_HIGH:
             levels[name] = VDD
         levels["pd"] = 0.0 if powered else VDD
+        levels.update({name: slope * time for name, slope in plates.items()})
+        if powered:
+            levels["tps"] = 0.0
         levels["rst"] = 0.0 if time >= release + reset_delay else VDD
         levels["clkg"] = clock(time, edge) if powered else 0.0
         if frame >= 0:
@@ -51,6 +55,21 @@ def test_wake_known_answer(tmp_path):
     assert wake.reset_delay == pytest.approx(80e-9, abs=PERIOD / 10)
     assert (wake.first, wake.settled) == (12, 8)
     assert wake.violations == []
+
+
+def test_wake_keeps_every_code(tmp_path):
+    wake = measure.wake_case(wake_table(tmp_path / "w.txt", codes=(12, 9, 8)), VDD, PERIOD)
+    assert wake.codes == [12, 9, 8]
+
+
+def test_wake_plates_at_release(tmp_path):
+    # plates that ramp at known slopes, read where PD crosses half of VDD (0.25 ns after its step, of 0.5 ns)
+    slopes = {"topp": 1e5, "topn": 3e5, "vcm": 2e4}
+    wake = measure.wake_case(wake_table(tmp_path / "w.txt", release=2e-6, plates=slopes, step=0.5e-9), VDD, PERIOD)
+    assert wake.release.moment == pytest.approx(2e-6, abs=1e-9)
+    for name, slope in slopes.items():
+        assert wake.plates[name] == pytest.approx(slope * wake.release.moment, rel=1e-6)
+    assert wake.plates["topn"] == pytest.approx(0.6, abs=1e-3)
 
 
 def test_wake_delays_follow_release(tmp_path):
@@ -101,7 +120,7 @@ def test_wake_needs_a_clock_after_the_reset(tmp_path):
         measure.wake_case(table, VDD, PERIOD)
 
 
-@pytest.mark.parametrize("name", ["ready", "valid", "dout9", "trk", "clkc", "fast", "trkb", "enb", "clkg"])
+@pytest.mark.parametrize("name", ["ready", "valid", "dout9", "trk", "clkc", "fast", "trkb", "enb", "tps", "clkg"])
 def test_wake_flags_a_control_off_its_reset_level(tmp_path, name):
     violations = measure.wake_case(wake_table(tmp_path / "w.txt", faults=(name,)), VDD, PERIOD).violations
     assert len(violations) == 1 and violations[0].startswith(name)
