@@ -4,13 +4,13 @@ Design review findings
 The plan was reviewed before any design work, and a second set of cases was
 worked from the plan and the specification later. Each row below is a fault
 that held for the plan, with its failing case, how the design answers it and
-what shows it. A run named here is schematic unless it says otherwise.
-Rows 12 to 14 were found in simulation while the first cut was built. Rows R1
-to R8 come from a review of the first circuit, which read every file and ran
-two conversions with their inner nodes saved at the slow and fast corners, and
-from a reading of the plan for the remaining work. Rows R9 and R10 come from a
-review of the whole design after the specification was met, and rows R11 and
-R12 from the same review.
+what shows it. A run named here is schematic unless it says otherwise. Rows
+12 to 14 were found in simulation while the first cut was built, and row 15
+later. Rows R1 to R8 come from a review of the first circuit, which read
+every file and ran two conversions with their inner nodes saved at the slow
+and fast corners, and from a reading of the plan for the remaining work.
+Rows R9 and R10 come from a review of the whole design after the
+specification was met, and rows R11 and R12 from the same review.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +146,12 @@ R12 from the same review.
      - major
      - Isolation inverters after the StrongARM outputs and a NOR SR latch.
      - comparator bench, which counts wrong decisions over eight checks.
+   * - 15
+     - ss, 1.08 V, -40 C, long power-down: floating top plates charge above
+       VCM; the first conversion reads 61 LSB off.
+     - major
+     - tps high and VCM at VSS in power-down.
+     - wake bench from the power-down operating point; row wake_codes.
    * - R1
      - Top-plate memory at the slow corner: the top plates reset through
        three stacked NMOS with about 160 ns, so a full-scale step left

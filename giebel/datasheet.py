@@ -816,8 +816,8 @@ def wake_section(sheet, names, wake, label):
         "from its own waveforms that it reached its phase. Every first conversion must read within the "
         "specification's limit of its settled code, every conversion after the release within 3 LSB of its ideal "
         "code, and the latest phase's first track must come within 1.00 us "
-        f"({label}, sign-off run). No phase gives a track exactly 1.00 us after release. The highest of the top "
-        "plates and VCM at any release is given beside them.",
+        f"({label}, sign-off run). No phase gives a track exactly 1.00 us after release. The last column gives the "
+        "highest level of either top plate or VCM at any release.",
         "",
     )
     rows = []

@@ -51,8 +51,9 @@ PD high puts the macro in power-down at once, and a conversion in progress is dr
 - A stacked PMOS header removes VDDL, the rail of the SAR logic and of the drivers' gate stages, and a clamp holds it at VSS.
 - sar_io stays on VDD. It blocks CLK and holds every analog control, the comparator clock, the bias enables, the VCM fast start, DOUT, VALID and READY at safe levels.
 - Series switches open every bias branch, and IBIAS is blocked.
+- The top-plate switches stay on, and the lower half of the VCM divider holds VCM at VSS, so both top plates sit at VSS however long the power-down lasts.
 
-When PD falls, VDDL returns, and a VDD-powered inverter releases the logic's reset a delay D later, once it sees VDDL up. A two-flop synchroniser in the logic passes the release on CLK, and the first track starts on the rising CLK edge at which its second flop releases, the second after the reset comes free. That is T + D to 2T + D after PD falls, by the phase of the release against CLK: 0.46 to 0.81 us at typ (D = 96 ns); 0.52 to 0.87 us at slow (D = 162 ns); 0.42 to 0.77 us at fast (D = 62 ns) (extracted array and comparator, wake, sign-off run). READY rises with it. A low-resistance section of the VCM divider is switched in from release until the first track, so that VCM settles in time for the earliest case.
+When PD falls, VDDL returns, and a VDD-powered inverter releases the logic's reset a delay D later, once it sees VDDL up. A two-flop synchroniser in the logic passes the release on CLK, and the first track starts on the rising CLK edge at which its second flop releases, the second after the reset comes free. That is T + D to 2T + D after PD falls, by the phase of the release against CLK: 0.46 to 0.81 us at typ (D = 96 ns); 0.52 to 0.87 us at slow (D = 163 ns); 0.42 to 0.77 us at fast (D = 62 ns) (extracted array and comparator, wake, sign-off run). READY rises with it. A low-resistance section of the VCM divider is switched in from release until the first track, so that VCM settles in time for the earliest case.
 
 ## Electrical characteristics
 
@@ -70,20 +71,21 @@ The comparator noise is an estimate from .noise, because ngspice has no periodic
 | resolution | 10 | 10 | 10 | bit | none | design |
 | sample rate | 200 | 200 | 200 | kS/s | none | design, 2.8 MHz clock as in every bench |
 | code error, eight fixed inputs | 0 | 0 | 0 | LSB | at most 3 | extracted array and comparator, codes, sign-off run |
-| code error, 8 mismatch samples at typ | 0 (typ sample 4) | n/a | 1 (typ sample 1) | LSB | at most 3 | extracted array and comparator, codes, sign-off run |
+| code error, 8 mismatch samples at typ | 0 (typ sample 1) | n/a | 1 (typ sample 3) | LSB | at most 3 | extracted array and comparator, codes, sign-off run |
 | wake error, first conversion, earliest and latest phase | 0 | 0 | 0 | LSB | at most 2 | extracted array and comparator, wake, sign-off run |
-| release to first track, latest phase | 0.773 (fast) | 0.808 | 0.874 (slow) | us | at most 1 | extracted array and comparator, wake, sign-off run |
+| every conversion after release, against the ideal code | 0 | 0 | 0 | LSB | at most 3 | extracted array and comparator, wake, sign-off run |
+| release to first track, latest phase | 0.773 (fast) | 0.808 | 0.875 (slow) | us | at most 1 | extracted array and comparator, wake, sign-off run |
 | release to first track, earliest phase | 0.422 (fast) | 0.457 | 0.523 (slow) | us | none | extracted array and comparator, wake, sign-off run |
-| power-down current, VDD and VREF | not run | not run | 153.9 (fast) | nA | at most 500 (stretch at most 100) | extracted array and comparator, logic on kit cells, standby, sign-off run |
+| power-down current, VDD and VREF | not run | not run | 186.2 (fast) | nA | at most 500 (stretch at most 100) | extracted array and comparator, logic on kit cells, standby, sign-off run |
 | IBIAS pin current in power-down | not run | not run | 7.1 (fast) | nA | none | extracted array and comparator, logic on kit cells, standby, sign-off run |
 | active power at 200 kS/s, VDD and VREF | not run | 17.09 | not run | uW | at most 100 | extracted array and comparator, logic on kit cells, power, sign-off run |
-| VDDL droop below VDD while converting | 2.57 (slow) | 2.88 | 4.32 (fast) | % | at most 5 | extracted array and comparator, logic on kit cells, power, sign-off run |
+| VDDL droop below VDD while converting | 2.57 (slow) | 2.88 | 4.31 (fast) | % | at most 5 | extracted array and comparator, logic on kit cells, power, sign-off run |
 | codes of the logic on kit cells against d_cosim, differing | 0 | 0 | 0 | codes | at most 0 | extracted array and comparator, logic on kit cells, power, sign-off run |
 | DNL of the array's simulated bit weights | 0.083 (slow) | 0.091 | 0.099 (fast) | LSB | at most 0.75 | extracted, dac, sign-off run of the array |
 | the same, 8 mismatch samples at typ | 0.095 (typ sample 5) | n/a | 0.254 (typ sample 2) | LSB | at most 0.75 | extracted, dac, sign-off run of the array |
 | DNL, worst over the nominal array and its draws | 0.253 (slow) | 0.259 | 0.294 (fast) | LSB | at most 0.75 | model, extracted array, model runs |
-| INL, the same | 0.207 (slow) | 0.212 | 0.242 (fast) | LSB | at most 1 | model, extracted array, model runs |
-| SNDR, -1 dBFS near Nyquist, worst draw (estimate) | 60.01 (fast) | 60.25 | 60.25 (typ) | dB | at least 56 (stretch at least 59) | model with comparator noise from .noise, model runs |
+| INL, the same | 0.207 (slow) | 0.212 | 0.243 (fast) | LSB | at most 1 | model, extracted array, model runs |
+| SNDR, -1 dBFS near Nyquist, worst draw (estimate) | 60.02 (fast) | 60.25 | 60.25 (typ) | dB | at least 56 (stretch at least 59) | model with comparator noise from .noise, model runs |
 | comparator noise, input referred (estimate) | 119.0 (slow) | 142.1 | 172.5 (fast) | uV rms | none | extracted array and comparator, .noise in the model runs |
 | the same, in LSB at the plates (estimate) | 0.071 (slow) | 0.085 | 0.105 (fast) | LSB rms | none | noise of the extracted array and comparator, model attenuation, model runs |
 | comparator offset, systematic | 0.010 (slow) | 0.035 | 0.036 (fast) | mV | none | extracted array and comparator, comparator bench's binary search to 0.025 mV in the model runs |
@@ -102,9 +104,9 @@ DNL and INL are taken from the model's code edges against the line through the f
 
 | corner | DNL nominal | DNL worst | INL nominal | INL worst |
 |---|---|---|---|---|
-| typ | 0.105 | 0.259 | 0.103 | 0.212 |
+| typ | 0.106 | 0.259 | 0.103 | 0.212 |
 | slow | 0.099 | 0.253 | 0.098 | 0.207 |
-| fast | 0.141 | 0.294 | 0.151 | 0.242 |
+| fast | 0.142 | 0.294 | 0.152 | 0.243 |
 
 The plot shows the fast corner, which has the largest DNL. The line is the nominal extracted array, and the grey band spans the draws at each code (model, extracted array, build/model/fast/spec/model/fast/parameters.json).
 
@@ -120,7 +122,7 @@ The plot shows the fast corner, which has the largest DNL. The line is the nomin
 
 ## Spectrum
 
-The model converts a coherent -1 dBFS tone in bin 2007 of 4096 samples, near Nyquist, with every error term on and a fixed noise seed. The worst corner is fast, where the model bench (build/model/fast) reports 60.01 dB as the worst over the nominal array and its draws, and 60.22 dB for the nominal array that is plotted. These are estimates, because the comparator noise is an estimate from .noise.
+The model converts a coherent -1 dBFS tone in bin 2007 of 4096 samples, near Nyquist, with every error term on and a fixed noise seed. The worst corner is fast, where the model bench (build/model/fast) reports 60.02 dB as the worst over the nominal array and its draws, and 60.21 dB for the nominal array that is plotted. These are estimates, because the comparator noise is an estimate from .noise.
 
 ![Spectrum](datasheet_spectrum.png)
 
@@ -131,7 +133,7 @@ Each term below was run alone on the nominal extracted array in the same model r
 | array | 60.93 | 0.0840 |
 | tracking | 60.93 | 0.0000 |
 | memory | 60.93 | 0.0000 |
-| leakage | 60.87 | 0.0011 |
+| leakage | 60.87 | 0.0012 |
 | ktc | 60.90 | 0.0006 |
 | comparator noise | 60.34 | 0.0121 |
 
@@ -139,13 +141,13 @@ The comparator noise term costs most at the fast corner.
 
 ## Wake-up
 
-The wake bench powers the macro down with VCM and the top plates discharged, checks that every output and switch control holds its reset level, and releases PD for codes 8 and 1015 at two phases. A probe run measures the reset delay D and the clock's edges. The earliest phase releases PD so that the reset comes free 3 ns before a rising edge, which then starts the synchroniser; the latest releases it so that the reset comes free 3 ns after that edge, and the synchroniser starts one period later. Each run checks from its own waveforms that it reached its phase. Every first conversion must read within the specification's limit of its settled code, and the latest phase's first track must come within 1.00 us (extracted array and comparator, sign-off run). No phase gives a track exactly 1.00 us after release.
+Each run of the wake bench starts in power-down from the operating point with PD high, where leakage and the power-down hold set every node, with 1e13 Ohm shunts on the nodes that nothing drives. It checks that every output and switch control holds its power-down level, and releases PD for codes 8 and 1015 at two phases. A probe run measures the reset delay D and the clock's edges. The earliest phase releases PD so that the reset comes free 3 ns before a rising edge, which then starts the synchroniser; the latest releases it so that the reset comes free 3 ns after that edge, and the synchroniser starts one period later. Each run checks from its own waveforms that it reached its phase. Every first conversion must read within the specification's limit of its settled code, every conversion after the release within 3 LSB of its ideal code, and the latest phase's first track must come within 1.00 us (extracted array and comparator, sign-off run). No phase gives a track exactly 1.00 us after release. The last column gives the highest level of either top plate or VCM at any release.
 
-| corner | release to reset release D (ns) | release to first track, earliest (us) | wake error, earliest (LSB) | release to first track, latest (us) | wake error, latest (LSB) |
-|---|---|---|---|---|---|
-| typ | 96.0 | 0.457 | 0 | 0.808 | 0 |
-| slow | 162.4 | 0.523 | 0 | 0.874 | 0 |
-| fast | 61.8 | 0.422 | 0 | 0.773 | 0 |
+| corner | release to reset release D (ns) | release to first track, earliest (us) | wake error, earliest (LSB) | release to first track, latest (us) | wake error, latest (LSB) | code error after release (LSB) | top plates and VCM at release, highest (V) |
+|---|---|---|---|---|---|---|---|
+| typ | 96.4 | 0.457 | 0 | 0.808 | 0 | 0 | 0.0011 |
+| slow | 162.9 | 0.523 | 0 | 0.875 | 0 | 0 | 0.0002 |
+| fast | 61.8 | 0.422 | 0 | 0.773 | 0 | 0 | 0.0043 |
 
 ## Power by block
 
@@ -157,7 +159,7 @@ Active power was read at the typical corner over the same two frames as the powe
 |---|---|
 | sar_preamp | 5.53 |
 | sar_driver | 3.50 |
-| sar_bias | 3.42 |
+| sar_bias | 3.43 |
 | sar_io | 0.45 |
 | sar_latch | 0.15 |
 | sar_sample | 0.00 |
@@ -171,15 +173,15 @@ Power-down current was read at the fast corner (125 C) in the window from 2 to 6
 
 | block | nA at fast |
 |---|---|
-| sar_io | 83.4 |
+| sar_io | 87.8 |
+| sar_preamp | 35.7 |
 | sar_sample | 25.9 |
 | sar_latch | 19.5 |
 | sar_driver | 12.8 |
-| sar_preamp | 7.8 |
 | sar_bias | 6.3 |
 | sar_ctrl (logic on VDDL) | -1.8 |
-| total, VDD and VREF | 153.9 |
-| standby bench, worse of both input cases (sign-off run) | 153.9 |
+| total, VDD and VREF | 186.2 |
+| standby bench, worse of both input cases (sign-off run) | 186.2 |
 
 ## Area
 
@@ -192,8 +194,8 @@ The DAC array, the preamplifier and the latch are drawn, and their areas are the
 | sar_latch | 296 | n/a | n/a | drawn, LVS, sign-off run of sar_latch |
 | sar_sample | 562 | 140 | 0 | estimate, devices at 25% fill, plus the MIM plates |
 | sar_driver | 425 | 106 | 0 | estimate, devices at 25% fill, plus the MIM plates |
-| sar_bias | 1673 | 154 | 1058 | estimate, devices at 25% fill, plus the MIM plates |
-| sar_io | 781 | 170 | 100 | estimate, devices at 25% fill, plus the MIM plates |
+| sar_bias | 1670 | 153 | 1058 | estimate, devices at 25% fill, plus the MIM plates |
+| sar_io | 785 | 171 | 100 | estimate, devices at 25% fill, plus the MIM plates |
 | sar_ctrl | 5730 | 2865 | 0 | estimate, kit cell areas at 50% utilisation |
 | macro, estimate | 40878 | n/a | n/a | sum of the above |
 

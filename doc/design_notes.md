@@ -4,7 +4,7 @@ Short notes on what went wrong while the first cut was built, with the cause and
 
 ## Operating point of the whole circuit in power-down
 
-The first `codes` run at typ failed before time zero with every node at NaN. In power-down the drivers are tri-stated and the sampling gates and top-plate switches are off, so every bit line and both top plates float. The kit's cap_cmim puts 55 mOhm in series with each unit, and against the picosiemens of the off devices this left the operating-point matrix singular. Every simulation of the whole circuit now runs with `rshunt=1e12` (in the `[spice]` options of signoff/giebel_sar.toml). At 1.3 V the shunts draw about 1 pA a node, which is far below any current the benches judge.
+The first `codes` run at typ failed before time zero with every node at NaN. In power-down the drivers are tri-stated and the sampling gates are off, so every bit line floats. The kit's cap_cmim puts 55 mOhm in series with each unit, and against the picosiemens of the off devices this left the operating-point matrix singular. Every simulation of the whole circuit now runs with `rshunt=1e12` (in the `[spice]` options of signoff/giebel_sar.toml). The shunts draw about 1 pA a node, but on a node that nothing drives they are as strong as its leakage, so they set the voltage of every floating node, the floating plates among them: the bottom plates in power-down and the top plates during the bit cycles. Through the inner node of each cap_cmim unit they put about 1 GOhm from each top plate to VSS, which a chip does not have. The wake bench therefore runs with 1e13 Ohm, and the top plates are held at VSS in power-down (section Top plates in power-down).
 
 ## Time step collapse
 
@@ -131,7 +131,7 @@ The stretch row asks for 100 nA at the fast corner. All three attempts change sa
 
 The first four rows used the blocks as they stood when the work began. The other blocks changed before the last row: the driver legs' VREF leakage rose from 4.0 to 12.8 nA and the sampling block's from 23.7 to 25.9 nA, so attempt 3 no longer reaches 100 nA. Those blocks without it read 153.8 nA (build/work/logic/ammeter_fast_2).
 
-None of the attempts is kept. The last one misses the row on the present blocks, and none of them has been through the wake, codes, io_wake and power benches at the corners, which must show that the slower pull-up through the narrower header changes no edge or wake time. What is left in sar_io is mostly the NAND halves of the trk, en and clkc isolation gates, the stacked NMOS of the outputs held high (trkb, enb, biasenb, fastb, pdi), the PD and CLK input gates, the reset release and the 8 um header. The other 72 nA are in blocks outside sar_io.
+None of the attempts is kept. The last one misses the row on the present blocks, and none of them has been through the wake, codes, io_wake and power benches at the corners, which must show that the slower pull-up through the narrower header changes no edge or wake time. What is left in sar_io is mostly the NAND halves of the trk, en and clkc isolation gates, the stacked NMOS of the outputs held high (trkb, enb, biasenb, fastb, pdi), the PD and CLK input gates, the reset release and the 8 um header. In that run the other 72 nA were in blocks outside sar_io, and the top plates' hold in power-down now adds about 28 nA in sar_preamp (section Top plates in power-down).
 
 ## Driver legs and the input gates' leakage at fast
 
@@ -145,32 +145,56 @@ The first cut started the first track on the third rising clkg edge after the lo
 
 The frame now starts on the edge at which the synchroniser's second flop releases, the second rising edge after rst falls (rtl/sar_ctrl.sv, doc/rtl_notes.md). Both flops stay, and no register reads the first. The first track therefore comes T + D to 2T + D after release.
 
-The wake bench (giebel/wake.py) first runs a probe release, which measures D and the clkg edges at the corner. It then releases at the two ends of the phase range: the earliest, with the reset free 3 ns before a clkg edge, so that this edge already clocks the synchroniser, and the latest, with the reset free 3 ns after that edge. Each of the two is run for codes 8 and 1015. The bench checks that each release landed on its side of the edge, and prints every delay from release to the first track. The locked figure wake.error_lsb is the worst first-conversion error of the four cases, and the project row wake_latency takes the latest delay.
+The wake bench (giebel/wake.py) first runs a probe release, which measures D and the clkg edges at the corner. It then releases at the two ends of the phase range: the earliest, with the reset free 3 ns before a clkg edge, so that this edge already clocks the synchroniser, and the latest, with the reset free 3 ns after that edge. Each of the two is run for codes 8 and 1015. The bench checks that each release landed on its side of the edge, and prints every delay from release to the first track. Every run, the probe included, starts in power-down from the operating point with PD high, with 1e13 Ohm shunts in place of the configuration's 1e12, so VCM and both top plates start at VSS, where the power-down holds them (section Top plates in power-down). Each case prints the plates and VCM at its release. The locked figure wake.error_lsb is the worst first-conversion error of the four cases, the project row wake_latency takes the latest delay, and the project row wake_codes holds every conversion after the release within 3 LSB of its ideal code (code_error_lsb).
 
-| corner | D, probe | earliest, release to first track | latest | first-conversion error |
-|---|---|---|---|---|
-| typ | 96.0 ns | 0.457 us | 0.808 us | 0 LSB |
-| slow | 162.3 ns | 0.523 us | 0.874 us | 0 LSB |
-| fast | 60.4 ns | 0.421 us | 0.772 us | 0 LSB |
+| corner | D, probe | earliest, release to first track | latest | first-conversion error | every code against ideal | plates and VCM at release |
+|---|---|---|---|---|---|---|
+| typ | 96.4 ns | 0.457 us | 0.808 us | 0 LSB | 0 LSB | 0.0011 V |
+| slow | 162.9 ns | 0.523 us | 0.875 us | 0 LSB | 0 LSB | 0.0002 V |
+| fast | 61.8 ns | 0.422 us | 0.773 us | 0 LSB | 0 LSB | 0.0043 V |
 
-All are schematic, with the extracted array and the logic in d_cosim, from the sign-off run build/signoff/giebel_sar on the present circuit with the 19.8 pF VDDL decap below. With the 9.9 pF decap tried first, D was 155.4 ns at slow and 54.4 ns at fast, and the latest delay 0.867 and 0.766 us (build/work/wake2_slow, wake2_fast). The wake deck keeps steps of at most 2 ns. With up to 5 ns, as the codes deck now takes, the reset came free 154.8 ns after PD in the latest case for code 1015 at slow against 162.2 ns in the probe, so that case released before its edge and the bench failed it (phases_missed = 1, /work/scratch/wake/slow). The reset release's trip is sensitive to the step size, and the bench's 3 ns margins need the probe and the cases to take the same steps.
+All are schematic, with the extracted array and comparator and the logic in d_cosim, from the sign-off run of the clean-clone `.ci/run` of commit 4d0eda9 (copied to build/signoff/giebel_sar), on the present circuit with the 19.8 pF VDDL decap below. With the 9.9 pF decap tried first, D was 155.4 ns at slow and 54.4 ns at fast, and the latest delay 0.867 and 0.766 us (build/work/wake2_slow, wake2_fast). The wake deck keeps steps of at most 2 ns. With up to 5 ns, as the codes deck now takes, the reset came free 154.8 ns after PD in the latest case for code 1015 at slow against 162.2 ns in the probe, so that case released before its edge and the bench failed it (phases_missed = 1, /work/scratch/wake/slow). The reset release's trip is sensitive to the step size, and the bench's 3 ns margins need the probe and the cases to take the same steps.
 
 ### Inner nodes at the earliest release
 
-VCM and the preamp's bias now have 0.36 us less between release and the first sampling. We ran the earliest case for code 8 at slow and fast with the inner nodes saved, from the wake bench's own decks to 6 us (build/work/r2/inner_slow with the present 19.8 pF VDDL decap, and build/work/inner2_fast with the 9.9 pF tried before it; copies of the bench's decks with more saved nodes, not a bench of the project). The same case at slow with 9.9 pF (build/work/inner2_slow) read the same to 0.1 mV.
+VCM and the preamp's bias have 0.36 us less between release and the first sampling at the earliest phase. We ran the earliest case for code 8 at slow and fast with the inner nodes saved, from the wake bench's own decks to 6.5 us (build/work/inner, copies of the bench's decks with more nodes saved, not a bench of the project). Each starts, as the bench does, from the operating point with PD high.
 
 | reading | slow | fast |
 |---|---|---|
-| first track after release | 0.523 us | 0.415 us |
-| VCM at the sampling edge, against its value after the conversion | 0.4426 V against 0.4478 V | 0.4449 V against 0.4462 V |
-| top plates' difference at the sampling edge | 0.005 mV | -0.016 mV |
-| preamp bias vbp at the sampling edge, against after the conversion | 0.65136 V against 0.65140 V | 1.10224 V against 1.10235 V |
-| residue change over the last 20 ns before each decision | 0.015 mV at most where the residue was under 6 mV, 0.32 mV on a 38 mV residue | 0.02 mV at most below 410 mV |
+| first track after release | 0.523 us | 0.422 us |
+| both top plates and VCM at the release | 0.0002 V | 0.0043 V |
+| top plates' lowest point between release and first track | -0.150 V | -0.188 V |
+| VCM at the sampling edge, against its value at VALID | 0.4411 V against 0.4472 V | 0.4445 V against 0.4447 V |
+| top plates' difference at the sampling edge | 0.006 mV | -0.018 mV |
+| preamp bias vbp at the sampling edge, against at VALID | 0.65136 V against 0.65153 V | 1.10224 V against 1.10237 V |
+| residue change over the last 20 ns before each decision | 0.06 mV at most, but 0.34 mV on a 38 mV residue and 0.14 mV on 12 mV | 0.12 mV at most, on an 828 mV residue |
 
-- VCM reaches its value about 0.2 us after release on the fast-start section, and the first track's bottom-plate step then pulls it down by 60 mV at slow. The fast start ends at settled, 2T after the first track, and VCM is 5.2 mV low at slow (1.3 mV at fast) when the top plates open. That is a common-mode error of both plates alike; their difference is 0.005 mV, and the first code was exact at both phases and both codes. The slow corner has the least margin here.
-- Every small residue had settled before its decision. The larger change at slow, 0.32 mV over the last 20 ns before the fifth decision (bit 5's trial, on a 38 mV residue), is a tail with a time constant of about 20 ns: the trial's step on the top plates kicks the held lines of the small bits, and their minimum legs restore them slowly (see the bit lines in the section VDDL droop). It leaves 0.1 to 0.2 mV, up to 0.1 LSB, at the decision, up to the whole of the driver's settling budget (0.1 LSB, meant to be met in 100 ns, here at 178 ns). At slow a code transition decided at bit 5 can therefore move by up to about 0.1 LSB. The codes and wake benches' inputs do not lie that close to a transition, so they cannot show it; it was noticed in this reading and not changed here.
-- In this view clkg and clkc rise up to 0.15 V above VDD at slow (0.09 V at fast) at clock edges where the d_cosim outputs switch, whose bridges are ideal sources with 50 ps edges. With the logic on kit cells (the VDDL droop runs below) clkg stays within 43 mV of VDD.
-- The bench starts the top plates at 0 V, as after a long power-down. While the blocks power up at release they are pushed below VSS, to -0.15 V at slow and -0.19 V at fast at the lowest, and they stay near -0.12 V until the first track resets them to VCM. The junctions of the top-plate switches are then forward-biased by less than 0.2 V, which passes nothing that the first track does not clear.
+- VCM reaches its value about 0.2 us after release on the fast-start section. The first track then joins both plates, about 0.5 V below it, and pulls VCM down to 0.10 V at slow (0.17 V at fast), from where the fast start brings it back. When the top plates open VCM is 6.1 mV low at slow and 0.2 mV low at fast. That is a common-mode error of both plates alike; their difference is 0.006 mV, and the first code was exact at both phases and both codes. The slow corner has the least margin here.
+- Every small residue had settled before its decision. The larger change at slow, 0.34 mV over the last 20 ns before the fifth decision (bit 5's trial, on a 38 mV residue), is a tail with a time constant of about 20 ns: the trial's step on the top plates kicks the held lines of the small bits, and their minimum legs restore them slowly (see the bit lines in the section VDDL droop). It leaves 0.1 to 0.2 mV, up to 0.1 LSB, at the decision, up to the whole of the driver's settling budget (0.1 LSB, meant to be met in 100 ns, here at 178 ns). At slow a code transition decided at bit 5 can therefore move by up to about 0.1 LSB. The codes and wake benches' inputs do not lie that close to a transition, so they cannot show it.
+- In this view clkc rises up to 0.08 V above VDD at slow (0.07 V at fast) at clock edges where the d_cosim outputs switch, whose bridges are ideal sources with 50 ps edges. With the logic on kit cells (the VDDL droop runs below) clkg stays within 43 mV of VDD.
+- In power-down both top plates sit at VSS with VCM (section Top plates in power-down). While the blocks power up at release the plates are pushed below VSS, to -0.15 V at slow and -0.19 V at fast at the lowest, and they sit between -0.09 and +0.04 V when the first track resets them to VCM. The junctions of the top-plate switches are then forward-biased by less than 0.2 V, which passes nothing that the first track does not clear.
+
+## Top plates in power-down
+
+In power-down sar_io holds tps high, so the top-plate switches stay on, and sar_bias switches only the top end of its VCM divider, so its lower 200 kOhm holds VCM at VSS. Both top plates therefore sit at VSS however long the power-down lasts, and the first track after release charges them up to VCM, the direction in which the two-NMOS switch has its full gate drive.
+
+Floating plates would not stay low. The park devices of sar_preamp hold the input pair's drains, and with them its channel, at VDD, so each input gate drives its gate current into its plate, 9.8 pA at slow with the plate at 0.6 V (a DC run of sar_preamp alone in power-down, build/work/gate_pd). At -40 C the off switches and junctions sink far less than that, so a floating plate rises above VCM: without the hold, the operating point with PD high and 1e13 Ohm shunts put both plates at 0.68 V at tt, 1.08 V, -40 C (the crossings' wake bench on a copy of the project with sar_io and sar_bias as they were, /work/scratch/before/build/work/wake_typ_low_cold_before). There the switch has its source at VCM and about 0.6 V of gate drive at ss, 1.08 V, -40 C, too little to bring the plate back within the first track, and each later track removes only part of what the frame before left.
+
+What the hold costs, read at fast:
+
+| reading | figure | run |
+|---|---|---|
+| power-down current of the macro, logic on kit cells | 186.2 nA | standby, build/work/standby_fix_fast |
+| of which sar_preamp | 35.7 nA | blocks_standby, build/work/blocks_standby_fix |
+| of which sar_io, its VDDL pin included | 87.8 nA | the same |
+| gate current of one input device with its plate at VSS | 17.0 nA | DC run of sar_preamp alone, build/work/gate_pd |
+| sar_io's tps stage, NOR with pdi and stacked inverter | 2.4 nA | io_wake with an ammeter on the stage, build/work/io_split |
+| gate current of the four top-plate switch devices, drawn from VDD through tps | 4.1 nA | DC run of sar_sample alone, build/work/gate_pd |
+| VCM in operation, from a DC run of sar_bias alone (typ / slow / fast) | 0.4466 / 0.4472 / 0.4447 V | build/work/vcm_dc |
+
+PD raised during a conversion connects both plates to VCM, which then falls to VSS with the divider's 200 kOhm and its 12.6 pF of decap and plates, a time constant of about 2.5 us. The bit lines that the drivers held at VSS follow the plates down while floating, to -0.29 V at slow and -0.09 V at fast, and leakage returns them slowly. A junction forward-biased by 0.29 V at -40 C conducts nothing measurable. We read this in two runs of the wake deck at slow and fast with PD raised again at 9 us, during the bit cycles of the second conversion, and released at 12 us (build/work/pdentry, copies of the wake deck with more nodes saved, not a bench of the project). The interrupted conversion gave no VALID, and the two conversions after the second release read 8, as did the first.
+
+Most of the added power-down current is the input pair's gate current, with the full VDD across its oxide while its plates sit at VSS. Parking the preamp's outputs at VSS instead of VDD could remove most of it, since the channel would then sit near the gates, but that changes the drawn sar_preamp and was not simulated.
 
 ## VDDL droop
 

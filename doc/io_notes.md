@@ -13,7 +13,7 @@ In operation every control follows its logic signal (trk_l, tps_l, drv_l, cen_l,
 | rst | logic reset, high active | kit inverter and 20 fF | VDD |
 | vddl | logic and driver gate stages | sar_driver, 360 fF of logic | 0, clamped |
 | trk, trkb | bottom-plate gates | 255 fF, 139 fF | 0, VDD |
-| tps | top-plate switches | 16 fF | 0 |
+| tps | top-plate switches | 16 fF | VDD |
 | en, enb | driver enables | the driver's 22 legs and 60 fF each | 0, VDD |
 | clkc | StrongARM clock, clkg AND cen_l | 50 fF | 0 |
 | biasen, biasenb | bias switches | 10 fF each | 0, VDD |
@@ -27,6 +27,7 @@ At ff, 1.32 V and 125 C a minimum sg13_lv NMOS of 1 um leaks 7 nA and a PMOS 15 
 - A PMOS that is off in power-down has L = 0.35 um. It leaks 2.1 nA per um instead of 15 nA and keeps 45% of its drive at ss, so its on/off ratio is three times that of a 0.13 um device. Stacking PMOS at this length gains nothing.
 - An NMOS that is off in power-down stays at L = 0.13 um, because longer sg13_lv NMOS leak more. It is stacked in pairs, which leak a quarter of a single device for half the drive. A 0.3 um NMOS leaks as much as a 0.15 um one, so 0.3 um is our minimum.
 - Each isolation gate is a NAND with pdb followed by an inverter. With PD high both NAND inputs are low, so the NMOS pair is off as a stack, and only the inverter's long PMOS is left.
+- tps is high in power-down, so that the top plates follow VCM, which sar_bias holds at VSS there (doc/design_notes.md, section Top plates in power-down). It is a NOR with pdi followed by an inverter with a stacked pull-down, as fast and fastb are.
 - CLK keeps toggling in power-down, so it goes straight into a NAND with pdb, whose PD side is a pair. No node toggles beyond that gate.
 - The header is a pair of 16 um PMOS at L = 0.25 um, 0.5 kOhm on at ss. A 0.13 um pair of the same resistance leaks 36 nA, this one 16 nA.
 
@@ -42,29 +43,29 @@ All figures are schematic, from benches/io_wake.sp run with `signoff sim` at eac
 
 | figure | slow | typ | fast | requirement |
 |---|---|---|---|---|
-| release_ns, PD fall to rst fall | 163.5 | 97.0 | 62.3 | 250 or less |
+| release_ns, PD fall to rst fall | 163.7 | 96.9 | 62.3 | 250 or less |
 | vddl_at_release_v | 1.0798 | 1.1996 | 1.3135 | 0.9 VDD or more |
 | vddl_at_release_ratio | 0.9998 | 0.9997 | 0.9951 | |
 | vddl_at_detect_v | 0.735 | 0.756 | 0.875 | |
 | vddl_rise_ns, PD fall to 90% | 34.7 | 31.9 | 30.7 | |
 | sync_reset_ok | 1 | 1 | 1 | 1 |
 | sync_release_ok | 1 | 1 | 1 | 1 |
-| rst_assert_ns, PD rise to rst rise | 0.78 | 0.54 | 0.42 | |
-| release_again_ns, after the 30 ns pulse | 144.3 | 86.8 | 54.6 | 250 or less |
+| rst_assert_ns, PD rise to rst rise | 0.77 | 0.53 | 0.41 | |
+| release_again_ns, after the 30 ns pulse | 144.7 | 86.9 | 54.6 | 250 or less |
 | vddl_at_release_again_v | 1.0799 | 1.1996 | 1.3135 | 0.9 VDD or more |
-| iso_error_mv, worst distance from the rail in power-down | 0.083 | 0.069 | 0.065 | |
-| pd_current_na, VDD of sar_io with CLK running | 0.21 | 0.97 | 80.4 | under 200 |
+| iso_error_mv, worst distance from the rail in power-down | 0.083 | 0.069 | 0.062 | |
+| pd_current_na, VDD of sar_io with CLK running | 0.21 | 0.97 | 80.7 | under 200 |
 | edge_max_ns | 1.16 (enb) | 0.92 (en) | 0.86 (en) | about 1 |
 
-The table comes from `signoff sim signoff/giebel_sar.toml io_wake --corner CORNER --out build/work/r2/io_wake_CORNER` on the present sar_io, with the 19.8 pF MOS decap on VDDL. Before any MOS decap (0.5 pF of MIM) VDDL rose in 3.0 to 4.8 ns and the release came 47.9 to 149.8 ns after PD. At fast the release now comes while VDDL is still 6.5 mV short of VDD on the tail of its rise; the synchroniser's first edge comes at least one clock period later.
+The table comes from `signoff sim signoff/giebel_sar.toml io_wake --corner CORNER --out build/work/io_wake_fix_CORNER` on the present sar_io, with the 19.8 pF MOS decap on VDDL. Before any MOS decap (0.5 pF of MIM) VDDL rose in 3.0 to 4.8 ns and the release came 47.9 to 149.8 ns after PD. At fast the release now comes while VDDL is still 6.5 mV short of VDD on the tail of its rise; the synchroniser's first edge comes at least one clock period later.
 
-Edges at slow, in ns, with the driver legs widened for the input gates' leakage (doc/design_notes.md) and the tpsb stage removed (run build/runs/io_wake_slow): trk 0.91, trkb 0.85, tps 0.53, en 1.05, enb 1.16, clkc 0.73, clkg 0.61, fast 0.76, fastb 0.81, dout, valid and ready 0.76, biasen and biasenb 0.66, rst 0.78.
+Edges at slow, in ns, with the driver legs widened for the input gates' leakage (doc/design_notes.md), from the same run: trk 0.91, trkb 0.84, tps 0.32, en 1.05, enb 1.16, clkc 0.73, clkg 0.61, fast 0.76, fastb 0.80, dout, valid and ready 0.76, biasen and biasenb 0.66, rst 0.77.
 
 sync_release_ok means that the first flop rose within 20 ns after the first clkg edge following release, and the second within 20 ns after the second edge.
 
 ## Power-down current at the fast corner
 
-The split below reads 80.8 nA in all. It comes from the same bench and window on a copy of the netlist with a zero-volt source in each instance's supply.
+The split below comes from the same bench and window on a copy of the netlist with a zero-volt source in each instance's supply, where it read 80.8 nA in all. The tps row was measured again in the same way on the present NOR and inverter (build/work/io_split), and the block now reads 80.7 nA.
 
 | part | nA |
 |---|---|
@@ -78,7 +79,7 @@ The split below reads 80.8 nA in all. It comes from the same bench and window on
 | reset release | 3.0 |
 | trkb | 2.9 |
 | PD buffers | 2.9 |
-| tps and the tpsb stage, since removed | 2.7 |
+| tps | 2.4 |
 
 ## Failures met on the way
 

@@ -60,7 +60,7 @@ When tps falls, the channel charge of both devices is left on the node between t
 | topp, topn | analog | top plates |
 | vcm | analog | 0.45 V |
 | trk, trkb | input | bottom-plate gates on while trk is high |
-| tps | input | top-plate switches on while high |
+| tps | input | top-plate switches on while high, and through power-down, where vcm sits at VSS |
 | vdd, vss | supply | PMOS n-wells on vdd, NMOS bulk on vss |
 
 ## Results
