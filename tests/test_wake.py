@@ -63,7 +63,7 @@ def test_wake_keeps_every_code(tmp_path):
 
 
 def test_wake_plates_at_release(tmp_path):
-    # plates that ramp at known slopes, read where PD crosses half of VDD (0.25 ns after its step, of 0.5 ns)
+    # plates that ramp at known slopes, read where PD crosses half of VDD, not where the reset comes free 80 ns later
     slopes = {"topp": 1e5, "topn": 3e5, "vcm": 2e4}
     wake = measure.wake_case(wake_table(tmp_path / "w.txt", release=2e-6, plates=slopes, step=0.5e-9), VDD, PERIOD)
     assert wake.release.moment == pytest.approx(2e-6, abs=1e-9)
