@@ -153,7 +153,7 @@ The wake bench (giebel/wake.py) first runs a probe release, which measures D and
 | slow | 162.9 ns | 0.523 us | 0.875 us | 0 LSB | 0 LSB | 0.0002 V |
 | fast | 61.8 ns | 0.422 us | 0.773 us | 0 LSB | 0 LSB | 0.0043 V |
 
-All are schematic, with the extracted array and comparator and the logic in d_cosim, from the sign-off run of the clean-clone `.ci/run` of commit 4d0eda9 (copied to build/signoff/giebel_sar), on the present circuit with the 19.8 pF VDDL decap below. With the 9.9 pF decap tried first, D was 155.4 ns at slow and 54.4 ns at fast, and the latest delay 0.867 and 0.766 us (build/work/wake2_slow, wake2_fast). The wake deck keeps steps of at most 2 ns. With up to 5 ns, as the codes deck now takes, the reset came free 154.8 ns after PD in the latest case for code 1015 at slow against 162.2 ns in the probe, so that case released before its edge and the bench failed it (phases_missed = 1, /work/scratch/wake/slow). The reset release's trip is sensitive to the step size, and the bench's 3 ns margins need the probe and the cases to take the same steps.
+All are schematic, with the extracted array and comparator and the logic in d_cosim, from the sign-off run of the clean-clone `.ci/run` of commit 4d0eda9 (copied to build/signoff/giebel_sar), on the present circuit with the 19.8 pF VDDL decap below. With the 9.9 pF decap tried first, D was 155.4 ns at slow and 54.4 ns at fast, and the latest delay 0.867 and 0.766 us (build/work/wake2_slow, wake2_fast). The wake deck keeps steps of at most 2 ns. With up to 5 ns, as the codes deck now takes, the reset came free 154.8 ns after PD in the latest case for code 1015 at slow against 162.2 ns in the probe, so that case released before its edge and the bench failed it (phases_missed = 1, /work/scratch/wake/slow). The reset release's trip is sensitive to the step size, and the bench's 3 ns margins need the probe and the cases to take the same steps. The wake deck also puts a breakpoint at least every 0.9 ns from 40 to 240 ns after its release, in the probe and in every case, because a 2 ns step across the Schmitt trigger's trip stopped the earliest case for code 8 at slow with 'timestep too small' at 1.246 us (build/work/wake_fix_slow).
 
 ### Inner nodes at the earliest release
 
