@@ -19,7 +19,7 @@ The DAC array, the preamplifier and the latch are drawn, and every whole-circuit
 |---|---|---|---|---|---|
 | worst code error, eight fixed inputs | 3 LSB | 0 | 0 | 0 | codes, extracted array and comparator |
 | worst code error, 8 mismatch samples at typ | 3 LSB | 1 | | | codes, extracted array and comparator |
-| wake error, first conversion at the earliest and the latest release phase, codes 8 and 1015, after a power-down that holds the top plates at VSS | 2 LSB | 0 | 0 | 0 | wake, extracted array and comparator |
+| wake error, first conversion at the earliest and the latest release phase, codes 8 and 1015 | 2 LSB | 0 | 0 | 0 | wake, extracted array and comparator |
 | every conversion after the release against its ideal code (project row wake_codes) | 3 LSB | 0 | 0 | 0 | wake, extracted array and comparator |
 | release to first track, latest phase (project row wake_latency) | 1.00 us | 0.808 us | 0.875 us | 0.773 us | wake, extracted array and comparator |
 | release to first track, earliest phase | | 0.457 us | 0.523 us | 0.422 us | wake, extracted array and comparator |
@@ -49,7 +49,7 @@ The DAC array, the preamplifier and the latch are drawn, and every whole-circuit
 | routing and DRC violations after the flow | 0 | 0 | | | flow (OpenROAD) |
 | worst setup / hold slack, slow and fast Liberty, 5% derate | 0 ns | 17.50 / 0.112 ns | | | flow (OpenROAD) |
 
-The standby bench takes the worse of two input cases (inputs at 0 and 0.9 V, and the reverse), which read the same. The IBIAS pin carries 7.1 nA beside it. The power bench converts 722 then 137, and 137 then 886, in two runs with the logic on the kit's cells and again in d_cosim at every corner, measures the active power over each run's second frame, and prints how many codes differ between the two views (none at any corner) and how far VDDL falls below VDD, which two project rows judge. The d_cosim run gives the analog part alone, 13.04 uW at typ, so the logic and its clock take the other 4.05 uW. VDDL carries a 19.8 pF MOS decap, which took its droop from 16% at slow and 25% at fast to under 5% (doc/design_notes.md, section VDDL droop). The first track comes on the second rising clock edge after the logic's reset is free, T + D to 2T + D after PD falls, where D is the reset release's delay (96 ns at typ, 163 at slow, 62 at fast); the wake bench releases at both ends of that range (doc/design_notes.md, section Wake latency). It starts each run from the operating point with PD high, with 1e13 Ohm shunts on the nodes that nothing drives, so VCM and the top plates start where the power-down holds them, at VSS (doc/design_notes.md, section Top plates in power-down). The planted faults are patches in tests/faults/ that signoff applies to a copy: the bias-enable fault reads 5206 nA in standby at fast, the MSB group one unit short reads 1.00 LSB of DNL in the model at every corner, the frame started one clock edge late gives 8 logic bench failures, the miswired array (signoff/sar_cdac.toml) fails LVS, and so does the latch with one cross-coupled device on the wrong output (signoff/sar_latch.toml), so all five are caught. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. `signoff/pending` lists what is not met, and is empty: every binding row is met, and the one stretch row missed (power-down current at most 100 nA) is printed by the sign-off run, as a stretch row gates nothing.
+The standby bench takes the worse of two input cases (inputs at 0 and 0.9 V, and the reverse), which read the same. The IBIAS pin carries 7.1 nA beside it. The power bench converts 722 then 137, and 137 then 886, in two runs with the logic on the kit's cells and again in d_cosim at every corner, measures the active power over each run's second frame, and prints how many codes differ between the two views (none at any corner) and how far VDDL falls below VDD, which two project rows judge. The d_cosim run gives the analog part alone, 13.04 uW at typ, so the logic and its clock take the other 4.05 uW. VDDL carries a 19.8 pF MOS decap, which took its droop from 16% at slow and 25% at fast to under 5% (doc/design_notes.md, section VDDL droop). The first track comes on the second rising clock edge after the logic's reset is free, T + D to 2T + D after PD falls, where D is the reset release's delay (96 ns at typ, 163 at slow, 62 at fast); the wake bench releases at both ends of that range (doc/design_notes.md, section Wake latency). It starts each run from the operating point with PD high, with 1e13 Ohm shunts on the nodes that nothing drives, so VCM and the top plates start where the power-down holds them (doc/design_notes.md, section Top plates in power-down). The planted faults are patches in tests/faults/ that signoff applies to a copy: the bias-enable fault reads 5206 nA in standby at fast, the MSB group one unit short reads 1.00 LSB of DNL in the model at every corner, the frame started one clock edge late gives 8 logic bench failures, the miswired array (signoff/sar_cdac.toml) fails LVS, and so does the latch with one cross-coupled device on the wrong output (signoff/sar_latch.toml), so all five are caught. The comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis. `signoff/pending` lists what is not met, and is empty: every binding row is met, and the one stretch row missed (power-down current at most 100 nA) is printed by the sign-off run, as a stretch row gates nothing.
 
 ### Power-down current by block
 

@@ -172,7 +172,7 @@ VCM and the preamp's bias have 0.36 us less between release and the first sampli
 - VCM reaches its value about 0.2 us after release on the fast-start section. The first track then joins both plates, about 0.5 V below it, and pulls VCM down to 0.10 V at slow (0.17 V at fast), from where the fast start brings it back. When the top plates open VCM is 6.1 mV low at slow and 0.2 mV low at fast. That is a common-mode error of both plates alike; their difference is 0.006 mV, and the first code was exact at both phases and both codes. The slow corner has the least margin here.
 - Every small residue had settled before its decision. The larger change at slow, 0.34 mV over the last 20 ns before the fifth decision (bit 5's trial, on a 38 mV residue), is a tail with a time constant of about 20 ns: the trial's step on the top plates kicks the held lines of the small bits, and their minimum legs restore them slowly (see the bit lines in the section VDDL droop). It leaves 0.1 to 0.2 mV, up to 0.1 LSB, at the decision, up to the whole of the driver's settling budget (0.1 LSB, meant to be met in 100 ns, here at 178 ns). At slow a code transition decided at bit 5 can therefore move by up to about 0.1 LSB. The codes and wake benches' inputs do not lie that close to a transition, so they cannot show it.
 - In this view clkc rises up to 0.08 V above VDD at slow (0.07 V at fast) at clock edges where the d_cosim outputs switch, whose bridges are ideal sources with 50 ps edges. With the logic on kit cells (the VDDL droop runs below) clkg stays within 43 mV of VDD.
-- In power-down both top plates sit at VSS with VCM (section Top plates in power-down). While the blocks power up at release the plates are pushed below VSS, to -0.15 V at slow and -0.19 V at fast at the lowest, and they sit between -0.09 and +0.04 V when the first track resets them to VCM. The junctions of the top-plate switches are then forward-biased by less than 0.2 V, which passes nothing that the first track does not clear.
+- While the blocks power up at release the top plates are pushed from VSS to below it, to -0.15 V at slow and -0.19 V at fast at the lowest, and they sit between -0.09 and +0.04 V when the first track resets them to VCM. The junctions of the top-plate switches are then forward-biased by less than 0.2 V, which passes nothing that the first track does not clear.
 
 ## Top plates in power-down
 
